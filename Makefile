@@ -1,0 +1,54 @@
+# Abbtrim: benches, tests and sign-off
+
+SYSTEM_PYTHON ?= python3
+PYTHON := .venv/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
+
+.PHONY: all setup frontend test unit signoff pending converge dtbg clean
+
+all: test
+
+setup: .venv/ready
+
+.venv/ready: requirements.txt
+	$(SYSTEM_PYTHON) -m venv .venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# whole front end at tt
+frontend: setup
+	signoff sim signoff/abbtrim.toml frontend --corner tt
+
+# every test: measurement tests, then sign-off of each configuration
+test: setup
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory unit && \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	echo "total wall time: $$(( ($$(date +%s) - start) / 60 )) min"; \
+	exit $$status
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@status=0; \
+	for config in $(RUNS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	$(PYTHON) tools/cpu_report.py $(RUNS) || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# half reltol and step on the frontend bench
+converge: setup
+	ABBTRIM_FINE=1 signoff sim signoff/abbtrim.toml frontend --corner tt
+
+dtbg:
+	python3 tools/gen_dtbg.py spice/dtbg.spice
+
+clean:
+	rm -rf build

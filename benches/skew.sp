@@ -1,0 +1,24 @@
+skew bench: sampling-instant difference of the channels at mid code, one mismatch sample
+* CPU time at tt: see the skew row of the CI summary.
+
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/abbtrim.spice
+.include $ROOT/benches/include/abbtrim_supply.spice
+.include $ROOT/benches/include/trim_mid.spice
+
+* input held 100 mV apart through 50 ohm, so the comparators decide cleanly
+Vinputp inputp_source 0 0.85
+Vinputn inputn_source 0 0.75
+Rinputp inputp_source inp 50
+Rinputn inputn_source inn 50
+
+.option noinit klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
+tran 100p 45n
+wrdata skew.txt v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Waveform and sample measurements shared by the Abbtrim benches."""

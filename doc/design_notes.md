@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while designing the first cut, with its cause and the fix. Figures come from `signoff sim` runs of the block benches in benches/blocks or of the project benches, at the corner named.
+
+## Clock path (dtbg, dtsec)
+
+**Wide and narrow PMOS sources did not ratio.** At tt, 32 sources of 0.5/2 um carried 11.7 uA where one 16/2 um device carried 4.0 uA at the same gate voltage. The kit's narrow-width effect is that strong. Every current source in dtbg is now a 2/2 um unit or an `m` multiple of it, with `mult` set to the same number so that the mismatch draw scales with the area.
+
+**The pair and tail sat in triode.** With a 12/0.3 um mirror diode the diode node sat at 0.55 V at 150 uA, because the kit's PMOS needs about 1.25 V there, and the tail node collapsed. The diode is now 16/0.15 um, and the mirror output is 6/0.15 um so that less current fights the starved fall while the diode node releases.
+
+**Channel 0 and 1 differed by 9.5 ps at mid code.** A 0.8 pF MIM decoupling capacitor on each vcs node gave a settling time constant near 15 ns, so a 24 ns run still carried the start-up difference of the two replicas. The capacitors were removed (the tail gates give enough decoupling), and every bench lets the clock path settle for two periods or more before it measures.
+
+**The first stage switched low on the ramp.** An inverter of n 2/0.5 and p 4/0.5 um switches at 0.72 V at tt, because the kit's PMOS threshold rises at L = 0.5 um. Near 0.5 V the starved ramp already bends, as the pair leaves saturation. The stage is now n 1.5/0.5 and p 6/0.5 um, and the pair is a 3/0.15 um LVT device so that the tail node, and with it the bend, sits lower.
+
+**Trim collapsed at ss, -40 C.** An NMOS switch steering each unit into vcs1 had 0.65 V of gate drive against a threshold near 0.8 V, and the range fell to 1 ps each way. The units now enter at the replica's degeneration node, near 0.15 V, where the same switch has 1.4 V of drive. The trim then acts through the resistor drop only, so the unit share of the branch current was left as planned and the starved node was loaded instead (next entry).
+
+**Trim range above mid code was 17 ps at tt.** The starved node's own capacitance gave too short a ramp, so the fixed part of the path dominated. A 25 fF MIM capacitor on the starved node overshot (largest step near 2.5 ps), and 9 fF (2.1 x 2.1 um) gives about 38 ps below and 30 ps above mid code at tt and ss.
+
+**Tail out of saturation at ss, -40 C.** A 0.2 V drop on the degeneration resistor left the tail under 0.15 V of drain-source voltage, and the range above mid code fell to 12 ps. The resistors now drop 0.13 V, which brought it back to 30 ps.
+
+**Transient runs stopped with "timestep too small" at 21 ns.** A deck with a 2 ps print step and no maximum step stopped on a clock breakpoint, at the tail's body node. A 100 ps print step lets the truncation-error control choose the step and runs four times faster. With reltol 1e-5 the edges agree with reltol 2e-6 runs within 0.01 ps.
+
+## nonoverlap
+
+**Gap far too long (1165 ps at tt).** The first cut had a three-inverter feedback chain with L = 1 um. It is now one feedback inverter and a 4/4 um NMOS stack in the gate, which gives 139 to 278 ps over all corners and temperatures.
+
+**Sampling-edge mismatch too high (1.02 ps sigma, then 0.46 ps).** The NAND's PMOS sits on the r ramp at 0.05 ps per mV of threshold. A longer channel made it worse, and the fix was 20/0.15 um for that PMOS and 14/0.15 um for the buffer NMOS, giving 0.24 ps over 30 seeds.
+
+## sign_comparator
+
+**Fire delay spread too wide (0.70 to 1.57 ns).** A res_high_po resistor into a MIM capacitor spreads by the sum of both corners, because the kit moves them together. The delay now charges a PMOS gate capacitance through the resistor and detects the ramp with an LVT inverter, which gives 0.65 to 1.01 ns over all corners and temperatures.
+
+**Offset toward the previous decision (3.4 mV).** A NAND SR latch straight on the StrongARM outputs loads them unequally, depending on the held state. Buffering the outputs brought it to 0.25 mV.
+
+**Slow decision at ss, -40 C (1.74 ns).** A keeper of L = 1 um fought the latch. L = 0.25 um gives 1.66 ns.
