@@ -43,9 +43,9 @@ signoff: setup
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# half reltol and step on the frontend bench
+# each bench at tt, normal and with half the reltol and time step
 converge: setup
-	ABBTRIM_FINE=1 signoff sim signoff/abbtrim.toml frontend --corner tt
+	for bench in trim hd3 skew frontend; do tools/converge.sh $$bench || exit 1; done
 
 dtbg:
 	python3 tools/gen_dtbg.py spice/dtbg.spice

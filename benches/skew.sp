@@ -17,8 +17,8 @@ Rinputn inputn_source inn 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
+save v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
 tran 100p 45n
-wrdata skew.txt v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
+wrdata skew.txt v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
 .endc
 .end

@@ -5,7 +5,7 @@ trim bench: channel 1 sampling instant at every trim code
 * samples, so each code is measured after settling for most of a period. Restarting
 * every code from its operating point would need two periods of settling each.
 
-.param start=25.7n
+.param start=95.7n
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/abbtrim.spice
 .include $ROOT/benches/include/abbtrim_supply.spice
@@ -87,7 +87,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate)
-tran 100p 690n 20n
+tran 100p 750n 90n
 wrdata trim.txt v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate)
 .endc
 .end

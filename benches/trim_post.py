@@ -12,7 +12,7 @@ from measure import edges, waves  # noqa: E402
 CODES = 64
 MID = 32
 PERIOD = 10e-9
-WINDOW = (30e-9, 670e-9)
+WINDOW = (100e-9, 740e-9)
 GATE = ("v(xdut.xchannel0.xswitchp.gate)", "v(xdut.xchannel1.xswitchp.gate)")
 
 

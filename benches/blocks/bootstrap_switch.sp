@@ -73,17 +73,17 @@ xhold_step xstep.vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 
 * terminal pairs of every device, from the subcircuit
-set gate_pairs = ( gate vout gate vin gate bottom pgate top pgate gate gate top vdd pgate_mid vdd pgate phi bottom phi pgate_mid vdd pulldown vdd gate phib vss phib pulldown phi vss phi phib phi vdd phi kick phib phid phib vdd pulldown late_p phid late_p phid late pulldown vss pulldown late phid vss late vss late lateb late vdd late bottom pump top pump vdd pumpb pump pumpb vdd )
-set channel_pairs = ( vin vout bottom vin gate top pgate top pgate pgate_mid pgate_mid bottom bottom gate gate pulldown pulldown vss phib vss phib vdd kick vss kick vdd phid vss phid vdd late_p vdd late late_p late vss lateb vss lateb vdd bottom vss vdd top vdd pump vdd pumpb )
-set junction_pairs = ( vin vss vout vss bottom vss gate top pgate top pgate vss pgate_mid vss gate vss pulldown vss phib vss phib vdd kick vss kick vdd phid vss phid vdd late_p vdd late vdd late vss lateb vss lateb vdd vdd vss top vss pump vss pumpb vss )
+set gate_pairs = ( gate vout gate vin gate bottom pass_gate top pass_gate gate gate top vdd pass_on vdd pass_gate phi bottom phi pass_on vdd pulldown vdd gate phi_bar vss phi_bar pulldown phi vss phi phi_bar phi vdd phi kick phi_bar phi_delayed phi_bar vdd phi_delayed vdd phi_delayed ground_stack pulldown ground_stack pulldown ground_enable pulldown vss phi_delayed vss phi_delayed ground_enable ground_enable vss ground_enable ground_bar ground_enable vdd ground_bar vdd ground_bar charge_stack phi charge_stack phi charge_enable ground_bar vss ground_bar charge_enable charge_enable vss charge_enable charge_bar charge_enable vdd ground_enable bottom pump top pump vdd pump_bar pump pump_bar vdd )
+set channel_pairs = ( vin vout bottom vin gate top pass_gate top pass_gate pass_on pass_on bottom bottom gate gate pulldown pulldown vss phi_bar vss phi_bar vdd kick vss kick vdd phi_delayed vss phi_delayed vdd ground_stack vdd ground_enable ground_stack ground_enable vss ground_bar vss ground_bar vdd charge_stack vdd charge_enable charge_stack charge_enable vss charge_bar vss charge_bar vdd bottom vss vdd top vdd pump vdd pump_bar )
+set junction_pairs = ( vin vss vout vss bottom vss gate top pass_gate top pass_gate vss pass_on vss gate vss pulldown vss phi_bar vss phi_bar vdd kick vss kick vdd phi_delayed vss phi_delayed vdd ground_stack vdd ground_enable vdd ground_enable vss ground_bar vss ground_bar vdd charge_stack vdd charge_enable vdd charge_enable vss charge_bar vss charge_bar vdd vdd vss top vss pump vss pump_bar vss )
 set stressed = ( x5 xp )
 
 save v(vdd_dc) v(clock) i(vdd_pair) i(vphi_meter) i(vstep_meter)
 save v(xp.vout) v(xn.vout)
 save v(x1.vin) v(x1.vout) v(x1.gate) v(x2.vin) v(x2.vout) v(x2.gate) v(x3.vin) v(x3.vout) v(x3.gate)
-save v(x4.vin) v(x4.vout) v(x4.gate)
+save v(x4.vin) v(x4.vout) v(x4.gate) v(x1.phi) v(x2.phi) v(x3.phi) v(x4.phi)
 foreach instance $stressed
-  foreach node vin vout phi vdd vss bottom gate kick late late_p lateb pgate pgate_mid phib phid pulldown pump pumpb top
+  foreach node vin vout phi vdd vss gate top bottom pass_gate pass_on kick pulldown phi_bar phi_delayed ground_enable ground_stack ground_bar charge_enable charge_stack charge_bar pump pump_bar
     save v({$instance}.{$node})
   end
 end
@@ -118,12 +118,14 @@ meas tran tphi when v(clock)=$&vmid fall=3 > /dev/null
 let missing = missing + (tphi < 0)
 let k = 1
 while k le 5
+  let tpin = -1
   let tgate = -1
+  meas tran tpin when v(x{$&k}.phi)=$&vmid fall=1 from=24.9n > /dev/null
   meas tran ghigh find v(x{$&k}.gate) at=24.9n > /dev/null
   let ghalf = ghigh/2
   meas tran tgate when v(x{$&k}.gate)=$&ghalf fall=1 from=24.9n > /dev/null
-  let missing = missing + (tgate < 0)
-  let delay[k-1] = tgate - tphi
+  let missing = missing + (tpin < 0) + (tgate < 0)
+  let delay[k-1] = tgate - tpin
   let k = k + 1
 end
 let delay_mid = delay[2]*1e12
