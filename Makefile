@@ -5,7 +5,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all setup frontend test unit signoff pending converge dtbg clean
+.PHONY: all setup frontend blocks test unit signoff pending converge dtbg clean
 
 all: test
 
@@ -19,6 +19,19 @@ setup: .venv/ready
 # whole front end at tt
 frontend: setup
 	signoff sim signoff/abbtrim.toml frontend --corner tt
+
+# block benches at tt, from a configuration made for the run
+blocks: setup
+	{ echo 'include = "signoff/abbtrim.limits.toml"'; \
+	  echo '[library]'; \
+	  echo 'cells = ["dtbg", "dtsec", "nonoverlap", "bootstrap_switch", "sign_comparator"]'; \
+	  echo 'schematic = "spice/{cell}.spice"'; \
+	  for bench in benches/blocks/*.sp; do \
+	    printf '[[bench]]\nname = "%s"\ndeck = "%s"\n' $$(basename $$bench .sp) $$bench; \
+	  done; } > signoff/dev_blocks.toml
+	for bench in benches/blocks/*.sp; do \
+	  signoff sim signoff/dev_blocks.toml $$(basename $$bench .sp) --corner tt || exit 1; \
+	done
 
 # every test: measurement tests, then sign-off of each configuration
 test: setup

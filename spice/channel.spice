@@ -7,9 +7,9 @@ Xswitchp inp holdp phi vdd vss bootstrap_switch
 Xswitchn inn holdn phi vdd vss bootstrap_switch
 
 * hold capacitors
-* 22.4 x 22.4 um: 1 pF, 91 uV rms of kT/C per side
-XCHP holdp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mult=1
-XCHN holdn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mult=1
+* 22.2 x 22.2 um: 1.00 pF with the edge terms, 91 uV rms of kT/C per side
+XCHP holdp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
+XCHN holdn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
 
 * sign comparator
 Xcompare holdp holdn phi sign vdd vss sign_comparator

@@ -53,7 +53,7 @@ make frontend   # the whole front end at tt; prints its figures
 make test       # every test: measurement tests, then signoff run on each configuration
 ```
 
-`make test` is what CI runs (.ci/run installs the packages first). It prints each bench's simulation time, the total wall time and signoff/pending. Other targets: `make converge` reruns the frontend bench at half the reltol and time step, and `make dtbg` regenerates spice/dtbg.spice from tools/gen_dtbg.py.
+`make test` is what CI runs, after its script installs the packages. It prints each bench's simulation time, the total wall time and signoff/pending. Other targets: `make converge` runs each bench at tt beside a run at half the reltol and time step, `make blocks` runs the block benches at tt, and `make dtbg` regenerates the dtbg netlist from its generator.
 
 The project needs these tools on the machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every bench against the specification's limits in signoff/abbtrim.limits.toml. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -61,5 +61,5 @@ Python packages are pinned in requirements.txt. The sine fit comes from ADCToolb
 
 ## Documents
 
-- doc/design_review.rst: the review findings on the plan, with the test that covers each.
-- doc/design_notes.md: each design failure met, with its cause and fix.
+- The design review (in doc/): the review findings on the plan, with the test that covers each.
+- The design notes (in doc/): each design failure met, with its cause and fix.

@@ -33,3 +33,34 @@ Each entry is a failure met while designing the first cut, with its cause and th
 **Offset toward the previous decision (3.4 mV).** A NAND SR latch straight on the StrongARM outputs loads them unequally, depending on the held state. Buffering the outputs brought it to 0.25 mV.
 
 **Slow decision at ss, -40 C (1.74 ns).** A keeper of L = 1 um fought the latch. L = 0.25 um gives 1.66 ns.
+
+## bootstrap_switch
+
+**Turn-off fight.** The top-plate PMOS stayed on at the sampling edge, so the pull-down drained the boost capacitor and the held value dropped 25 mV. A 32 fF kick capacitor now lifts that PMOS's control node on the same edge, so it is off before the pull-down starts.
+
+**Track-start stall.** The bottom plate floated before the gate rose, and the gate stuck at 0.13 V for a whole track period at tt. A cascoded pull-down of that control node on phi fixed it, with the bottom-plate ground released only once the gate has risen.
+
+**Ron flatness 18.5% at ss.** A regular NMOS with a 0.5 pF boost capacitor. An LVT main switch and a 1 pF boost capacitor give 5.1%.
+
+**2.27 V gate-drain at the sampling edge.** The gate reached 0 V while the top plate still sat at vin + vdd. A diode clamp from the gate to the bottom plate, a 4 um turn-off device and a faster bottom-plate ground brought it to 2.08 V at ff (see the open item below). A zero-drop clamp fixed the stress completely but drew current from the input before sampling and worsened HD3 from -94 to -72 dBc, so it was dropped.
+
+**Pump released one gate late.** The top-plate charge device conducted backwards, the boost fell by 0.1 V and the ss flatness went to 13%. The pump is now released directly by phi.
+
+**Negative dip on the delayed phi copy (-0.34 V).** Coupling in the NOR stacks put 2.3 V across their devices. Reordering the stacks fixed it.
+
+**Open: gate overstress at ff.** For a few tens of picoseconds the bottom-plate ground device sees 2.12 V gate to drain at ff, against the 1.98 V that the supply range allows. Ground switches of 4, 6 and 8 um gave 2.12, 2.10 and 2.08 V at ff but raised tt to 2.09 V, and an LVT clamp changed nothing. It stays on the pending list.
+
+## Untrimmed skew
+
+The skew bench gives a sigma of 6.9 ps over 30 seeds at tt against the 5 ps limit, and it stays on the pending list. The stage terms show where it comes from: the converters give 6.6 ps, nonoverlap 0.5 ps and the switches 0.6 ps. Within the converter, from the clock crossing to the starved node at mid supply is 3.2 ps, the first stage 3.9 ps and the output inverter 2.8 ps.
+
+- Attempt 1, the first cut: 6.91 ps.
+- Attempt 2, twice the replica and tail area: 8.74 ps, run while the sampling switch was also changing, and reverted.
+- Attempt 3, input pair lvt 6/0.25 um and mirror 32/0.3 and 12/0.3 um: 6.70 ps. The pair and mirror were not the main terms.
+- Attempt 4, a three-stage output buffer whose first inverter is minimum size, so that the first stage switches faster: 11.8 ps. The small inverter's own threshold mismatch dominated, and the change was reverted.
+
+The design keeps the first cut. The next attempt should enlarge the first stage and the output inverter together, with the starved node's MIM capacitor reduced to keep the ramp, since both inverters act on slow edges.
+
+## Trim bench
+
+**The first step reads high.** The stepping trim bench gives 2.10 ps for the step from code 0 to 1 at tt, where separate static runs at codes 0, 1, 2 and 3 give 1.44, 1.45 and 1.44 ps, and where the stepping bench's own later steps agree with the static runs. Each code step leaves a residual in vcs1 that a period does not clear. Later codes carry the same residual as their neighbours, so it cancels in their steps, but the first step has no predecessor. Ten periods of settling before code 0 did not change it, so it is the code step's own transient, not the start-up. The bench needs either two periods per code or a sweep that approaches code 0 in the steady state, and until then trim_step_max stays on the pending list with this reason.
