@@ -2,6 +2,13 @@
 
 Each entry is a failure met while designing the first cut, with its cause and the fix. Figures come from `signoff sim` runs of the block benches in benches/blocks or of the project benches, at the corner named.
 
+## Where the design departs from the plan
+
+- The trim units enter the trim replica at its degeneration node, not at vcs1, so that an NMOS switch keeps its drive at ss, -40 C (see Trim collapsed below). They act through the resistor drop alone.
+- The starved node carries a 9 fF MIM capacitor, and the first stage is n 1.5/0.5 and p 6/0.5 um, so that the range clears 20 ps and the stage switches on the straight part of the ramp.
+- vcs0 and vcs1 have no decoupling capacitor, which keeps their settling near 5 ns.
+- The trim bench steps the word by one unit each period in one transient instead of restarting at each code. A restart needs two periods of settling from the operating point, which made one point cost over 20 minutes. The price is a residual of each code step, which cancels in every step but the first (see Trim bench below).
+
 ## Clock path (dtbg, dtsec)
 
 **Wide and narrow PMOS sources did not ratio.** At tt, 32 sources of 0.5/2 um carried 11.7 uA where one 16/2 um device carried 4.0 uA at the same gate voltage. The kit's narrow-width effect is that strong. Every current source in dtbg is now a 2/2 um unit or an `m` multiple of it, with `mult` set to the same number so that the mismatch draw scales with the area.
