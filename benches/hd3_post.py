@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """hd3 bench figures: third harmonic of 20 coherent held samples and the firing margin."""
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import edges, held, sine, waves  # noqa: E402
+from measure import held, post, sine, waves  # noqa: E402
 
 PERIOD = 10e-9
 SETTLE = 5
@@ -15,9 +14,7 @@ VECTORS = ("v(xdut.xchannel0.xswitchp.gate)", "v(xdut.xchannel0.xcompare.clkc)",
            "v(hold0p)", "v(hold0n)")
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(folder, vdd):
     run = waves.read_wrdata(folder / "hd3.txt", required=VECTORS)
     start = PERIOD / 4 + SETTLE * PERIOD
     instants, fired, values = held.channel_samples(
@@ -28,8 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        print(f"hd3 figures failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "hd3")

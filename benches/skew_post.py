@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """skew bench figures: channel 1 minus channel 0 sampling instant, and its budget terms."""
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import edges, waves  # noqa: E402
+from measure import edges, post, waves  # noqa: E402
 
 PERIOD = 10e-9
 WINDOW = (22e-9, 42e-9)
@@ -30,9 +29,7 @@ def pair_skew(first, second):
     return np.nanmean(later - first) - PERIOD / 2
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(folder, vdd):
     gates = [f"v(xdut.xchannel{channel}.xswitchp.gate)" for channel in (0, 1)]
     names = gates + [node(c, n) for c in (0, 1) for n in ("starved", "first", "deg")]
     names += ["v(xdut.r0)", "v(xdut.r1)", "v(phi0)", "v(phi1)"]
@@ -74,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        print(f"skew figures failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "skew")

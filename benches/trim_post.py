@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """trim bench figures: code steps, range about mid code and the non-overlap gap."""
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import edges, waves  # noqa: E402
+from measure import edges, post, waves  # noqa: E402
 
 CODES = 64
 MID = 32
@@ -49,9 +48,7 @@ def figures(moments):
     }
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def main(folder, vdd):
     moments, gap = instants(folder / "trim.txt", vdd)
     for name, value in figures(moments).items():
         print(f"{name} = {value:.4f}")
@@ -59,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        print(f"trim figures failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "trim")
