@@ -5,7 +5,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all setup frontend blocks test unit signoff pending converge dtbg clean
+.PHONY: all setup frontend blocks test unit signoff pending converge dtbg plots clean
 
 all: test
 
@@ -59,6 +59,10 @@ pending:
 # each bench at tt, normal and with half the reltol and time step
 converge: setup
 	for bench in trim hd3 skew frontend; do tools/converge.sh $$bench || exit 1; done
+
+# datasheet plots from the last signoff run
+plots: setup
+	$(PYTHON) tools/plot_datasheet.py build/signoff/abbtrim/spec doc/plots
 
 dtbg:
 	python3 tools/gen_dtbg.py spice/dtbg.spice

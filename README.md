@@ -42,7 +42,32 @@ The detector, `skew_detector`, will hold the word in three cases besides normal 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (with junction areas and estimated wire loads), from the CI run on a clean clone of the commit that added the non-overlap rows (`make test`, 20 December 2026). None comes from an extracted layout or from the model, which do not exist yet. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
+
+| Row | Limit | tt, 27 C | Worst, where | Status |
+|---|---|---|---|---|
+| Trim step, smallest (trim_step_min) | at least 0.6 ps | 0.867 ps | 0.727 ps, ss 125 C | met on the schematic; extracted not drawn |
+| Trim step, largest (trim_step_max) | at most 2.0 ps | 2.093 ps | 2.328 ps, tt -40 C | missed: the bench's first step reads high (static runs give 1.44 ps); pending |
+| Trim range above mid code (trim_range_above) | at least 20 ps | 29.81 ps | 25.64 ps, ss 125 C | met on the schematic; extracted not drawn |
+| Trim range below mid code (trim_range_below) | at least 20 ps | 39.06 ps | 33.86 ps, ff 125 C | met on the schematic; extracted not drawn |
+| Untrimmed skew sigma, 30 seeds (untrimmed_skew_sigma) | at most 5 ps | 6.91 ps | (tt only) | missed; pending with four recorded attempts |
+| Switch HD3 (switch_hd3) | at most -60 dBc | -76.71 dBc | -74.61 dBc, ss 125 C | met |
+| Shift error, tt (frontend_shift_tt) | at most 2 ps | 0.147 ps | (tt only) | met |
+| Injected shift, tt (frontend_injected_tt) | 9 to 11 ps | 10.10, 10.11 ps | (tt only) | met |
+| Decision errors, tt (frontend_decisions_tt) | 0 | 0 | (tt only) | met |
+| Shift error (frontend_shift) | at most 2 ps | 0.147 ps | 0.172 ps, ff | met at every corner |
+| Injected shift (frontend_injected) | 9 to 11 ps | 10.10, 10.11 ps | 9.97 ps, ff | met at every corner |
+| Decision errors (frontend_decisions) | 0 | 0 | 0 | met at every corner |
+| Analog power (analog_power) | at most 5 mW | 1.05 mW | (tt only) | met |
+| Switch non-overlap, frontend (project row) | at least 100 ps | 168.5 ps | 138.6 ps, ff | met |
+| Switch non-overlap, all codes (project row) | at least 100 ps | 167.1 ps | 122.9 ps, ff -40 C | met |
+| Residual skew (residual_skew), stretch 0.5 ps | at most 1.0 ps | | | model not built; pending |
+| Interleaving spur at 90 MHz, stretch | at most -72 dBc | | | model not built |
+| Model trim step against extracted (model_step_agreement) | at most 15% | | | model and layout not built; pending |
+| Model update sign, convergence | 0 errors | | | model not built; pending |
+| Detector bench, reset test, flow rows | | | | logic not built; pending |
+
+Other figures of the same run: at ss the frontend draws 0.81 mW and at ff 1.37 mW; the smallest held magnitude is 37.7 mV (at least 35 mV wanted) and the comparator fires 641 ps or more after its sampling edge. The frontend bench took 216 CPU-minutes over the three corners, the trim bench 164, hd3 55 and skew 36, and the whole run 64 minutes of wall time.
 
 ## Using it
 
@@ -63,3 +88,4 @@ Python packages are pinned in requirements.txt. The sine fit comes from ADCToolb
 
 - The design review (in doc/): the review findings on the plan, with the test that covers each.
 - The design notes (in doc/): each design failure met, with its cause and fix.
+- The datasheet (in doc/): operating conditions, characteristics over corners and the main curves.

@@ -71,3 +71,18 @@ The design keeps the first cut. The next attempt should enlarge the first stage 
 ## Trim bench
 
 **The first step reads high.** The stepping trim bench gives 2.10 ps for the step from code 0 to 1 at tt, where separate static runs at codes 0, 1, 2 and 3 give 1.44, 1.45 and 1.44 ps, and where the stepping bench's own later steps agree with the static runs. Each code step leaves a residual in vcs1 that a period does not clear. Later codes carry the same residual as their neighbours, so it cancels in their steps, but the first step has no predecessor. Ten periods of settling before code 0 did not change it, so it is the code step's own transient, not the start-up. The bench needs either two periods per code or a sweep that approaches code 0 in the steady state, and until then trim_step_max stays on the pending list with this reason.
+
+## Convergence
+
+Each bench was run at tt beside a run with half the reltol (5e-6) and half the time step (tools/converge.sh does the same for any bench).
+
+| Bench | Figure | Normal | Fine | Margin |
+|---|---|---|---|---|
+| trim, 27 C | step_min_ps | 0.8673 | 0.867 | 0.27 |
+| trim, 27 C | range_above_ps | 29.806 | 29.817 | 9.8 |
+| trim, 27 C | range_below_ps | 39.057 | 39.031 | 19 |
+| trim, 27 C | step_max_ps (first step) | 2.093 | 2.063 | missed |
+| skew, no mismatch | untrimmed_ps | 0.586 | 0.598 | |
+| hd3, 27 C | hd3_dbc | -76.71 | -76.61 | 16.7 |
+
+Every figure moved by less than a tenth of its margin except step_max, whose miss is the bench's first step. The fine frontend run stopped at the 40-minute limit that the bench had then, while CI shared the machine, so the frontend has not passed this check yet and it stays on the pending list. The time limit is now 90 minutes.
