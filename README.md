@@ -67,7 +67,7 @@ Every figure below comes from the schematic netlists (with junction areas and es
 | Model update sign, convergence | 0 errors | | | model not built; pending |
 | Detector bench, reset test, flow rows | | | | logic not built; pending |
 
-Other figures of the same run: at ss the frontend draws 0.81 mW and at ff 1.37 mW; the smallest held magnitude is 37.7 mV (at least 35 mV wanted) and the comparator fires 641 ps or more after its sampling edge. The frontend bench took 216 CPU-minutes over the three corners, the trim bench 164, hd3 55 and skew 36, and the whole run 64 minutes of wall time.
+Other figures of the same run: at ss the frontend draws 0.81 mW and at ff 1.37 mW; the smallest held magnitude is 37.7 mV (at least 35 mV wanted) and the comparator fires 641 ps or more after its sampling edge. The frontend bench took 235 CPU-minutes over the three corners, the trim bench 111, hd3 46 and skew 24, and the whole run 58 minutes of wall time on 8 cores.
 
 ## Using it
 
