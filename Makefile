@@ -5,7 +5,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all setup frontend blocks test unit signoff pending converge dtbg plots clean
+.PHONY: all setup frontend blocks crossed sensitivity test unit signoff pending converge dtbg plots clean
 
 all: test
 
@@ -20,18 +20,45 @@ setup: .venv/ready
 frontend: setup
 	signoff sim signoff/abbtrim.toml frontend --corner tt
 
-# block benches at tt, from a configuration made for the run
+BLOCK_CORNERS ?= tt ss ff
+
+# block benches at each corner, from a configuration made for the run
 blocks: setup
+	$(MAKE) --no-print-directory signoff/dev_blocks.toml
+	for corner in $(BLOCK_CORNERS); do \
+	  for bench in benches/blocks/*.sp; do \
+	    signoff sim signoff/dev_blocks.toml $$(basename $$bench .sp) --corner $$corner \
+	      --out build/blocks/$$(basename $$bench .sp)_$$corner || exit 1; \
+	  done; \
+	done
+
+# block benches where the ranges cross: slow transistors with low resistors and
+# capacitors, hot, at the low supply; fast ones with high resistors and capacitors,
+# cold, at the high supply
+crossed: setup
+	$(MAKE) --no-print-directory blocks BLOCK_CORNERS="slow_hot fast_cold"
+
+.PHONY: signoff/dev_blocks.toml
+signoff/dev_blocks.toml:
 	{ echo 'include = "signoff/abbtrim.limits.toml"'; \
 	  echo '[library]'; \
 	  echo 'cells = ["dtbg", "dtsec", "nonoverlap", "bootstrap_switch", "sign_comparator"]'; \
 	  echo 'schematic = "spice/{cell}.spice"'; \
+	  printf '[[corner]]\nname = "slow_hot"\nprocess = "ss"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"\n'; \
+	  printf '[[corner]]\nname = "fast_cold"\nprocess = "ff"\nvdd = 1.98\ntemp = -40\nres = "high"\ncap = "high"\n'; \
 	  for bench in benches/blocks/*.sp; do \
 	    printf '[[bench]]\nname = "%s"\ndeck = "%s"\n' $$(basename $$bench .sp) $$bench; \
-	  done; } > signoff/dev_blocks.toml
-	for bench in benches/blocks/*.sp; do \
-	  signoff sim signoff/dev_blocks.toml $$(basename $$bench .sp) --corner tt || exit 1; \
-	done
+	  done; } > $@
+
+# skew sensitivity to one device at a time, at tt
+sensitivity: setup
+	{ echo 'include = "signoff/abbtrim.limits.toml"'; \
+	  sed -n '/^\[library\]/,/^schematic/p' signoff/abbtrim.toml; \
+	  printf '[[bench]]\nname = "sensitivity"\ncommand = "$(PYTHON) tools/sensitivity.py"\n'; \
+	  printf 'cell = ["dtbg", "dtsec", "nonoverlap", "bootstrap_switch", "sign_comparator"]\n'; \
+	  printf 'minutes = 120\n'; } > signoff/dev_sensitivity.toml
+	signoff sim signoff/dev_sensitivity.toml sensitivity --corner tt --samples 0 \
+	  --out build/sensitivity
 
 # every test: measurement tests, then sign-off of each configuration
 test: setup

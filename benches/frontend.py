@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """frontend bench: the whole abbtrim at code 32 with +10 ps on phi1 and -10 ps on phi0."""
-# CPU time at tt: see the run log line "frontend cpu"; about 3 x 6 minutes for the long runs.
 import concurrent.futures
 import math
 import os
@@ -12,7 +11,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import edges, held, sine, waves  # noqa: E402
+from measure import edges, frontend, sine, waves  # noqa: E402
 
 CLOCK = 100e6
 PERIOD = 1 / CLOCK
@@ -23,11 +22,10 @@ CYCLES = 100
 PRERUN = 10
 SEARCH = 3
 INJECT = 10e-12
-SIGN_READ = 4e-9
 GRID_DEG = 9.0
 TARGET_DEG = 4.5
 FINE = os.environ.get("ABBTRIM_FINE") == "1"
-RELTOL = 5e-6 if FINE else 1e-5
+RELTOL = 1.5e-5 if FINE else 3e-5
 TIME_STEP = 50e-12 if FINE else 100e-12
 
 PROBES = {
@@ -92,7 +90,7 @@ Csign0 sign0 0 5f
 Csign1 sign1 0 5f
 {injection}
 
-.option noinit reltol={RELTOL}
+.option noinit klu bypass=1 reltol={RELTOL}
 .tran {TIME_STEP} {stop}
 .control
 set num_threads=1
@@ -121,41 +119,7 @@ def simulate(workdir, name, text):
 
 
 def analyse(run, vdd, cycles):
-    time_axis = run["time"]
-    start = SETTLE * PERIOD
-    stop = start + cycles * PERIOD
-    result = {}
-    for channel in (0, 1):
-        samples, fired, held_values = held.channel_samples(
-            time_axis, run[f"gate{channel}"], run[f"fire{channel}"], run[f"hold{channel}p"],
-            run[f"hold{channel}n"], vdd, start, stop, cycles)
-        decided = edges.value_at(time_axis, run[f"sign{channel}"], samples + SIGN_READ) > vdd / 2
-        result[channel] = {
-            "instants": samples,
-            "held": held_values,
-            "errors": int(np.sum(decided != (held_values > 0))),
-            "held_to_fire": float(np.min(fired - samples)),
-        }
-    phi = {}
-    for channel in (0, 1):
-        phi[f"fall{channel}"] = edges.crossings(time_axis, run[f"phi{channel}"], vdd / 2, "fall")
-        phi[f"rise{channel}"] = edges.crossings(time_axis, run[f"phi{channel}"], vdd / 2, "rise")
-    window = {key: value[(value >= start) & (value < stop)] for key, value in phi.items()}
-    result["gap"] = edges.smallest_gap(window["fall0"], window["rise1"], window["fall1"],
-                                       window["rise0"], PERIOD)
-    inside = (time_axis >= start) & (time_axis <= stop)
-    current = np.trapezoid(run["supply"][inside], time_axis[inside]) / (time_axis[inside][-1]
-                                                                         - time_axis[inside][0])
-    result["power"] = -current * vdd
-    return result
-
-
-def skew(result):
-    return float(np.mean(result[1]["instants"] - result[0]["instants"]))
-
-
-def phases(result):
-    return [sine.fit(result[channel]["held"], TONE / CLOCK)[1] for channel in (0, 1)]
+    return frontend.analyse(run, vdd, SETTLE * PERIOD, PERIOD, cycles)
 
 
 def search_side(workdir, vdd, phase_deg, net, channel, reference):
@@ -188,16 +152,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # phase pre-run
-    pre = analyse(simulate(workdir, "prerun", deck("prerun", vdd, 0.0, PRERUN)), vdd, PRERUN)
-    theta = math.degrees(phases(pre)[0])
+    prerun = simulate(workdir, "prerun", deck("prerun", vdd, 0.0, PRERUN))
+    theta = math.degrees(frontend.phases(analyse(prerun, vdd, PRERUN), TONE / CLOCK)[0])
     phase_deg = (TARGET_DEG - theta) % GRID_DEG
 
-    # injection sizing
-    reference = analyse(simulate(workdir, "search_none", deck("search_none", vdd, phase_deg,
-                                                               SEARCH)), vdd, SEARCH)
+    # injection sizing, against the first cycles of the pre-run, at its phase
+    reference = analyse(prerun, vdd, SEARCH)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        late1 = pool.submit(search_side, workdir, vdd, phase_deg, "phi1", 1, reference)
-        late0 = pool.submit(search_side, workdir, vdd, phase_deg, "phi0", 0, reference)
+        late1 = pool.submit(search_side, workdir, vdd, 0.0, "phi1", 1, reference)
+        late0 = pool.submit(search_side, workdir, vdd, 0.0, "phi0", 0, reference)
         sides = {"phi1": late1.result(), "phi0": late0.result()}
 
     # three long runs
@@ -209,13 +172,9 @@ def main():
                    for key, (name, net, side) in runs.items()}
         results = {key: analyse(future.result(), vdd, CYCLES) for key, future in futures.items()}
 
-    base_phase = phases(results["none"])
-    base_skew = skew(results["none"])
-    for key in ("phi1", "phi0"):
-        moved = phases(results[key])
-        fitted = (sine.instant_shift(base_phase[1], moved[1], TONE)
-                  - sine.instant_shift(base_phase[0], moved[0], TONE))
-        injected = skew(results[key]) - base_skew
+    moved = {key: results[key] for key in ("phi1", "phi0")}
+    shifts = frontend.injected_shifts(results["none"], moved, TONE, TONE / CLOCK)
+    for key, (injected, fitted) in shifts.items():
         print(f"# {key}: MIM side {sides[key]:.3f} um, injected {injected * 1e12:+.3f} ps, "
               f"fitted {fitted * 1e12:+.3f} ps")
         print(f"injected_ps = {abs(injected) * 1e12:.4f}")
@@ -235,6 +194,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, edges.EdgeError, sine.SineError, waves.WaveError) as error:
+    except (BenchError, frontend.FrontendError, edges.EdgeError, sine.SineError,
+            waves.WaveError) as error:
         print(f"frontend bench failed: {error}", file=sys.stderr)
         sys.exit(1)

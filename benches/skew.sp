@@ -1,5 +1,4 @@
 skew bench: sampling-instant difference of the channels at mid code, one mismatch sample
-* CPU time at tt: see the skew row of the CI summary.
 
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/abbtrim.spice
@@ -12,13 +11,15 @@ Vinputn inputn_source 0 0.75
 Rinputp inputp_source inp 50
 Rinputn inputn_source inn 50
 
-.option noinit klu
+* reltol 1e-4 with device bypass, checked against half the reltol and time step
+.option noinit klu reltol=1e-4 bypass=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
-tran 100p 45n
-wrdata skew.txt v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert1.starved) v(xdut.xconvert0.first) v(xdut.xconvert1.first) v(xdut.xconvert0.deg) v(xdut.xconvert1.deg) v(xdut.vcs0) v(xdut.vcs1)
+save v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert0.first) v(xdut.xconvert0.tail) v(xdut.xconvert0.deg) v(xdut.xconvert1.starved) v(xdut.xconvert1.first) v(xdut.xconvert1.tail) v(xdut.xconvert1.deg) v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.vcs0) v(xdut.vcs1)
+tran 100p 56n
+wrdata skew.txt v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert0.first) v(xdut.xconvert0.tail) v(xdut.xconvert0.deg) v(xdut.xconvert1.starved) v(xdut.xconvert1.first) v(xdut.xconvert1.tail) v(xdut.xconvert1.deg) v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.vcs0) v(xdut.vcs1)
+shell ps -o cputimes=ngspice_cpu_seconds -p $$
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""skew bench figures: channel 1 minus channel 0 sampling instant, and its budget terms."""
+"""skew bench figures: channel 1 minus channel 0 sampling instant, and the trip points."""
 import pathlib
 import sys
 
@@ -9,11 +9,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure import edges, post, waves  # noqa: E402
 
 PERIOD = 10e-9
-WINDOW = (22e-9, 42e-9)
+
+# channel 0 samples of the settled pairs; channel 1 follows each by half a period
+WINDOW = (35e-9, 55e-9)
+PAIRS = round((WINDOW[1] - WINDOW[0]) / PERIOD)
+
+GATES = ("v(xdut.xchannel0.xswitchp.gate)", "v(xdut.xchannel1.xswitchp.gate)")
 
 
 def node(channel, name):
     return f"v(xdut.xconvert{channel}.{name})"
+
+
+VECTORS = GATES + tuple(node(c, n) for c in (0, 1) for n in ("starved", "first", "tail", "deg")) + (
+    "v(xdut.r0)", "v(xdut.r1)", "v(phi0)", "v(phi1)", "v(xdut.vcs0)", "v(xdut.vcs1)")
 
 
 def average(time, value, start, stop):
@@ -24,50 +33,67 @@ def average(time, value, start, stop):
 def pair_skew(first, second):
     """Mean delay from each channel 0 edge to the next channel 1 edge, less half a period."""
     later = edges.following(first, second)
-    if not np.any(np.isfinite(later)):
-        raise edges.EdgeError("no channel 1 edge follows a channel 0 edge")
-    return np.nanmean(later - first) - PERIOD / 2
+    if not np.all(later - first <= PERIOD):
+        raise edges.EdgeError("a channel 0 edge has no channel 1 edge within a period after it")
+    return float(np.mean(later - first)) - PERIOD / 2
+
+
+def figures(run, vdd):
+    """Figures of one run, and the skew of each pair in ps."""
+    missing = [name for name in ("time",) + VECTORS if name not in run]
+    if missing:
+        raise edges.EdgeError(f"missing vectors {', '.join(missing)}")
+    time = run["time"]
+
+    # settled pairs
+    found = [edges.half_swing_falls(time, run[gate], vdd / 2, 150e-12) for gate in GATES]
+    samples = [found[0][(found[0] >= WINDOW[0]) & (found[0] < WINDOW[1])]]
+    if samples[0].size != PAIRS:
+        raise edges.EdgeError(f"channel 0 sampled {samples[0].size} times in the window, "
+                              f"not {PAIRS}")
+    samples.append(edges.following(samples[0], found[1]))
+    result = {"untrimmed_ps": pair_skew(samples[0], samples[1]) * 1e12}
+
+    # Each stage's interval, channel 1 minus channel 0. They add up to the skew, but a
+    # device's mismatch can move more than one of them.
+    falls = {}
+    for label, vector in (("r", "v(xdut.r{})"), ("phi", "v(phi{})")):
+        falls[label] = [edges.preceding(samples[c], edges.crossings(
+            time, run[vector.format(c)], vdd / 2, "fall"), PERIOD / 2) for c in (0, 1)]
+
+    def interval_difference(start, end):
+        return float(np.mean((end[1] - start[1]) - (end[0] - start[0]))) * 1e12
+
+    result["interval_clock_to_r_ps"] = (float(np.mean(falls["r"][1] - falls["r"][0]))
+                                        - PERIOD / 2) * 1e12
+    result["interval_r_to_phi_ps"] = interval_difference(falls["r"], falls["phi"])
+    result["interval_phi_to_gate_ps"] = interval_difference(falls["phi"], samples)
+
+    # Trip point: the first stage output rising through mid supply. The slope is given
+    # as the starved node's fall rate, so a falling node reads positive.
+    for channel in (0, 1):
+        trips = edges.preceding(samples[channel], edges.crossings(
+            time, run[node(channel, "first")], vdd / 2, "rise"), PERIOD / 2)
+        slope = np.gradient(run[node(channel, "starved")], time)
+        result[f"trip_slope{channel}_mv_per_ps"] = -float(np.mean(
+            edges.value_at(time, slope, trips))) * 1e-9
+        result[f"tail_at_trip{channel}_v"] = float(np.mean(
+            edges.value_at(time, run[node(channel, "tail")], trips)))
+
+    span = (samples[0][0] - PERIOD / 2, samples[1][-1])
+    for name, vectors in (("vcs", ("v(xdut.vcs0)", "v(xdut.vcs1)")),
+                          ("deg", (node(0, "deg"), node(1, "deg")))):
+        levels = [average(time, run[vector], *span) for vector in vectors]
+        result[f"{name}_difference_mv"] = (levels[1] - levels[0]) * 1e3
+    return result, (samples[1] - samples[0] - PERIOD / 2) * 1e12
 
 
 def main(folder, vdd):
-    gates = [f"v(xdut.xchannel{channel}.xswitchp.gate)" for channel in (0, 1)]
-    names = gates + [node(c, n) for c in (0, 1) for n in ("starved", "first", "deg")]
-    names += ["v(xdut.r0)", "v(xdut.r1)", "v(phi0)", "v(phi1)"]
-    run = waves.read_wrdata(folder / "skew.txt", required=names + ["v(xdut.vcs0)", "v(xdut.vcs1)"])
-    time = run["time"]
-
-    instants = []
-    thresholds = []
-    for channel in (0, 1):
-        falls = edges.half_swing_falls(time, run[gates[channel]], vdd / 2, 150e-12)
-        falls = falls[(falls >= WINDOW[0]) & (falls < WINDOW[1])]
-        if falls.size != 2:
-            raise edges.EdgeError(f"channel {channel} sampled {falls.size} times in two periods")
-        instants.append(falls)
-        flips = edges.crossings(time, run[node(channel, "first")], vdd / 2, "rise")
-        flips = flips[(flips >= WINDOW[0]) & (flips < WINDOW[1])]
-        if flips.size != 2:
-            raise edges.EdgeError(f"channel {channel} first stage switched {flips.size} times")
-        thresholds.append(edges.value_at(time, run[node(channel, "starved")], flips).mean())
-
-    # Channel 1 samples half a period after channel 0.
-    skew = pair_skew(instants[0], instants[1])
-    stages = {}
-    for label, vector in (("converter", "v(xdut.r{})"), ("nonoverlap", "v(phi{})")):
-        falls = []
-        for channel in (0, 1):
-            found = edges.crossings(time, run[vector.format(channel)], vdd / 2, "fall")
-            falls.append(found[(found >= WINDOW[0] - 2e-9) & (found < WINDOW[1])])
-        stages[label] = pair_skew(*falls)
-    tail = [average(time, run[node(c, "deg")], *WINDOW) for c in (0, 1)]
-    vcs = [average(time, run[f"v(xdut.vcs{c})"], *WINDOW) for c in (0, 1)]
-    print(f"untrimmed_ps = {skew * 1e12:.4f}")
-    print(f"term_converter_ps = {stages['converter'] * 1e12:.4f}")
-    print(f"term_nonoverlap_ps = {(stages['nonoverlap'] - stages['converter']) * 1e12:.4f}")
-    print(f"term_switch_ps = {(skew - stages['nonoverlap']) * 1e12:.4f}")
-    print(f"term_threshold_mv = {(thresholds[1] - thresholds[0]) * 1e3:.4f}")
-    print(f"term_tail_pct = {(tail[1] / tail[0] - 1) * 100:.4f}")
-    print(f"term_vcs_mv = {(vcs[1] - vcs[0]) * 1e3:.4f}")
+    run = waves.read_wrdata(folder / "skew.txt", required=VECTORS)
+    result, pairs = figures(run, vdd)
+    print(f"# skew of each pair: {', '.join(f'{value:.4f}' for value in pairs)} ps")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

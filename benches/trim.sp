@@ -1,79 +1,79 @@
 trim bench: channel 1 sampling instant at every trim code
-* CPU time at tt: about 6 minutes for one point.
 
-* The word steps up by one unit each clock period, a quarter period after channel 1
-* samples, so each code is measured after settling for most of a period. Restarting
-* every code from its operating point would need two periods of settling each.
+* The word starts at code 0 and gains one unit each period, half a nanosecond after
+* channel 1 samples, so each code is read one period after its step. Each reading is
+* taken against channel 0's sample just before it, which cancels the slow common
+* start-up of both sampling switches at the slow corner.
 
-.param start=95.7n
+.param first_step=53.5n
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/abbtrim.spice
 .include $ROOT/benches/include/abbtrim_supply.spice
 
-* trim word, one more unit each period
-Vtrim0 trim0 0 pwl(0 0 {start+1*period} 0 {start+1*period+edge} {vdd})
-Vtrim1 trim1 0 pwl(0 0 {start+2*period} 0 {start+2*period+edge} {vdd})
-Vtrim2 trim2 0 pwl(0 0 {start+3*period} 0 {start+3*period+edge} {vdd})
-Vtrim3 trim3 0 pwl(0 0 {start+4*period} 0 {start+4*period+edge} {vdd})
-Vtrim4 trim4 0 pwl(0 0 {start+5*period} 0 {start+5*period+edge} {vdd})
-Vtrim5 trim5 0 pwl(0 0 {start+6*period} 0 {start+6*period+edge} {vdd})
-Vtrim6 trim6 0 pwl(0 0 {start+7*period} 0 {start+7*period+edge} {vdd})
-Vtrim7 trim7 0 pwl(0 0 {start+8*period} 0 {start+8*period+edge} {vdd})
-Vtrim8 trim8 0 pwl(0 0 {start+9*period} 0 {start+9*period+edge} {vdd})
-Vtrim9 trim9 0 pwl(0 0 {start+10*period} 0 {start+10*period+edge} {vdd})
-Vtrim10 trim10 0 pwl(0 0 {start+11*period} 0 {start+11*period+edge} {vdd})
-Vtrim11 trim11 0 pwl(0 0 {start+12*period} 0 {start+12*period+edge} {vdd})
-Vtrim12 trim12 0 pwl(0 0 {start+13*period} 0 {start+13*period+edge} {vdd})
-Vtrim13 trim13 0 pwl(0 0 {start+14*period} 0 {start+14*period+edge} {vdd})
-Vtrim14 trim14 0 pwl(0 0 {start+15*period} 0 {start+15*period+edge} {vdd})
-Vtrim15 trim15 0 pwl(0 0 {start+16*period} 0 {start+16*period+edge} {vdd})
-Vtrim16 trim16 0 pwl(0 0 {start+17*period} 0 {start+17*period+edge} {vdd})
-Vtrim17 trim17 0 pwl(0 0 {start+18*period} 0 {start+18*period+edge} {vdd})
-Vtrim18 trim18 0 pwl(0 0 {start+19*period} 0 {start+19*period+edge} {vdd})
-Vtrim19 trim19 0 pwl(0 0 {start+20*period} 0 {start+20*period+edge} {vdd})
-Vtrim20 trim20 0 pwl(0 0 {start+21*period} 0 {start+21*period+edge} {vdd})
-Vtrim21 trim21 0 pwl(0 0 {start+22*period} 0 {start+22*period+edge} {vdd})
-Vtrim22 trim22 0 pwl(0 0 {start+23*period} 0 {start+23*period+edge} {vdd})
-Vtrim23 trim23 0 pwl(0 0 {start+24*period} 0 {start+24*period+edge} {vdd})
-Vtrim24 trim24 0 pwl(0 0 {start+25*period} 0 {start+25*period+edge} {vdd})
-Vtrim25 trim25 0 pwl(0 0 {start+26*period} 0 {start+26*period+edge} {vdd})
-Vtrim26 trim26 0 pwl(0 0 {start+27*period} 0 {start+27*period+edge} {vdd})
-Vtrim27 trim27 0 pwl(0 0 {start+28*period} 0 {start+28*period+edge} {vdd})
-Vtrim28 trim28 0 pwl(0 0 {start+29*period} 0 {start+29*period+edge} {vdd})
-Vtrim29 trim29 0 pwl(0 0 {start+30*period} 0 {start+30*period+edge} {vdd})
-Vtrim30 trim30 0 pwl(0 0 {start+31*period} 0 {start+31*period+edge} {vdd})
-Vtrim31 trim31 0 pwl(0 0 {start+32*period} 0 {start+32*period+edge} {vdd})
-Vtrim32 trim32 0 pwl(0 0 {start+33*period} 0 {start+33*period+edge} {vdd})
-Vtrim33 trim33 0 pwl(0 0 {start+34*period} 0 {start+34*period+edge} {vdd})
-Vtrim34 trim34 0 pwl(0 0 {start+35*period} 0 {start+35*period+edge} {vdd})
-Vtrim35 trim35 0 pwl(0 0 {start+36*period} 0 {start+36*period+edge} {vdd})
-Vtrim36 trim36 0 pwl(0 0 {start+37*period} 0 {start+37*period+edge} {vdd})
-Vtrim37 trim37 0 pwl(0 0 {start+38*period} 0 {start+38*period+edge} {vdd})
-Vtrim38 trim38 0 pwl(0 0 {start+39*period} 0 {start+39*period+edge} {vdd})
-Vtrim39 trim39 0 pwl(0 0 {start+40*period} 0 {start+40*period+edge} {vdd})
-Vtrim40 trim40 0 pwl(0 0 {start+41*period} 0 {start+41*period+edge} {vdd})
-Vtrim41 trim41 0 pwl(0 0 {start+42*period} 0 {start+42*period+edge} {vdd})
-Vtrim42 trim42 0 pwl(0 0 {start+43*period} 0 {start+43*period+edge} {vdd})
-Vtrim43 trim43 0 pwl(0 0 {start+44*period} 0 {start+44*period+edge} {vdd})
-Vtrim44 trim44 0 pwl(0 0 {start+45*period} 0 {start+45*period+edge} {vdd})
-Vtrim45 trim45 0 pwl(0 0 {start+46*period} 0 {start+46*period+edge} {vdd})
-Vtrim46 trim46 0 pwl(0 0 {start+47*period} 0 {start+47*period+edge} {vdd})
-Vtrim47 trim47 0 pwl(0 0 {start+48*period} 0 {start+48*period+edge} {vdd})
-Vtrim48 trim48 0 pwl(0 0 {start+49*period} 0 {start+49*period+edge} {vdd})
-Vtrim49 trim49 0 pwl(0 0 {start+50*period} 0 {start+50*period+edge} {vdd})
-Vtrim50 trim50 0 pwl(0 0 {start+51*period} 0 {start+51*period+edge} {vdd})
-Vtrim51 trim51 0 pwl(0 0 {start+52*period} 0 {start+52*period+edge} {vdd})
-Vtrim52 trim52 0 pwl(0 0 {start+53*period} 0 {start+53*period+edge} {vdd})
-Vtrim53 trim53 0 pwl(0 0 {start+54*period} 0 {start+54*period+edge} {vdd})
-Vtrim54 trim54 0 pwl(0 0 {start+55*period} 0 {start+55*period+edge} {vdd})
-Vtrim55 trim55 0 pwl(0 0 {start+56*period} 0 {start+56*period+edge} {vdd})
-Vtrim56 trim56 0 pwl(0 0 {start+57*period} 0 {start+57*period+edge} {vdd})
-Vtrim57 trim57 0 pwl(0 0 {start+58*period} 0 {start+58*period+edge} {vdd})
-Vtrim58 trim58 0 pwl(0 0 {start+59*period} 0 {start+59*period+edge} {vdd})
-Vtrim59 trim59 0 pwl(0 0 {start+60*period} 0 {start+60*period+edge} {vdd})
-Vtrim60 trim60 0 pwl(0 0 {start+61*period} 0 {start+61*period+edge} {vdd})
-Vtrim61 trim61 0 pwl(0 0 {start+62*period} 0 {start+62*period+edge} {vdd})
-Vtrim62 trim62 0 pwl(0 0 {start+63*period} 0 {start+63*period+edge} {vdd})
+* trim word
+Vtrim0 trim0 0 pwl(0 0 {first_step+0*period} 0 {first_step+0*period+edge} {vdd})
+Vtrim1 trim1 0 pwl(0 0 {first_step+1*period} 0 {first_step+1*period+edge} {vdd})
+Vtrim2 trim2 0 pwl(0 0 {first_step+2*period} 0 {first_step+2*period+edge} {vdd})
+Vtrim3 trim3 0 pwl(0 0 {first_step+3*period} 0 {first_step+3*period+edge} {vdd})
+Vtrim4 trim4 0 pwl(0 0 {first_step+4*period} 0 {first_step+4*period+edge} {vdd})
+Vtrim5 trim5 0 pwl(0 0 {first_step+5*period} 0 {first_step+5*period+edge} {vdd})
+Vtrim6 trim6 0 pwl(0 0 {first_step+6*period} 0 {first_step+6*period+edge} {vdd})
+Vtrim7 trim7 0 pwl(0 0 {first_step+7*period} 0 {first_step+7*period+edge} {vdd})
+Vtrim8 trim8 0 pwl(0 0 {first_step+8*period} 0 {first_step+8*period+edge} {vdd})
+Vtrim9 trim9 0 pwl(0 0 {first_step+9*period} 0 {first_step+9*period+edge} {vdd})
+Vtrim10 trim10 0 pwl(0 0 {first_step+10*period} 0 {first_step+10*period+edge} {vdd})
+Vtrim11 trim11 0 pwl(0 0 {first_step+11*period} 0 {first_step+11*period+edge} {vdd})
+Vtrim12 trim12 0 pwl(0 0 {first_step+12*period} 0 {first_step+12*period+edge} {vdd})
+Vtrim13 trim13 0 pwl(0 0 {first_step+13*period} 0 {first_step+13*period+edge} {vdd})
+Vtrim14 trim14 0 pwl(0 0 {first_step+14*period} 0 {first_step+14*period+edge} {vdd})
+Vtrim15 trim15 0 pwl(0 0 {first_step+15*period} 0 {first_step+15*period+edge} {vdd})
+Vtrim16 trim16 0 pwl(0 0 {first_step+16*period} 0 {first_step+16*period+edge} {vdd})
+Vtrim17 trim17 0 pwl(0 0 {first_step+17*period} 0 {first_step+17*period+edge} {vdd})
+Vtrim18 trim18 0 pwl(0 0 {first_step+18*period} 0 {first_step+18*period+edge} {vdd})
+Vtrim19 trim19 0 pwl(0 0 {first_step+19*period} 0 {first_step+19*period+edge} {vdd})
+Vtrim20 trim20 0 pwl(0 0 {first_step+20*period} 0 {first_step+20*period+edge} {vdd})
+Vtrim21 trim21 0 pwl(0 0 {first_step+21*period} 0 {first_step+21*period+edge} {vdd})
+Vtrim22 trim22 0 pwl(0 0 {first_step+22*period} 0 {first_step+22*period+edge} {vdd})
+Vtrim23 trim23 0 pwl(0 0 {first_step+23*period} 0 {first_step+23*period+edge} {vdd})
+Vtrim24 trim24 0 pwl(0 0 {first_step+24*period} 0 {first_step+24*period+edge} {vdd})
+Vtrim25 trim25 0 pwl(0 0 {first_step+25*period} 0 {first_step+25*period+edge} {vdd})
+Vtrim26 trim26 0 pwl(0 0 {first_step+26*period} 0 {first_step+26*period+edge} {vdd})
+Vtrim27 trim27 0 pwl(0 0 {first_step+27*period} 0 {first_step+27*period+edge} {vdd})
+Vtrim28 trim28 0 pwl(0 0 {first_step+28*period} 0 {first_step+28*period+edge} {vdd})
+Vtrim29 trim29 0 pwl(0 0 {first_step+29*period} 0 {first_step+29*period+edge} {vdd})
+Vtrim30 trim30 0 pwl(0 0 {first_step+30*period} 0 {first_step+30*period+edge} {vdd})
+Vtrim31 trim31 0 pwl(0 0 {first_step+31*period} 0 {first_step+31*period+edge} {vdd})
+Vtrim32 trim32 0 pwl(0 0 {first_step+32*period} 0 {first_step+32*period+edge} {vdd})
+Vtrim33 trim33 0 pwl(0 0 {first_step+33*period} 0 {first_step+33*period+edge} {vdd})
+Vtrim34 trim34 0 pwl(0 0 {first_step+34*period} 0 {first_step+34*period+edge} {vdd})
+Vtrim35 trim35 0 pwl(0 0 {first_step+35*period} 0 {first_step+35*period+edge} {vdd})
+Vtrim36 trim36 0 pwl(0 0 {first_step+36*period} 0 {first_step+36*period+edge} {vdd})
+Vtrim37 trim37 0 pwl(0 0 {first_step+37*period} 0 {first_step+37*period+edge} {vdd})
+Vtrim38 trim38 0 pwl(0 0 {first_step+38*period} 0 {first_step+38*period+edge} {vdd})
+Vtrim39 trim39 0 pwl(0 0 {first_step+39*period} 0 {first_step+39*period+edge} {vdd})
+Vtrim40 trim40 0 pwl(0 0 {first_step+40*period} 0 {first_step+40*period+edge} {vdd})
+Vtrim41 trim41 0 pwl(0 0 {first_step+41*period} 0 {first_step+41*period+edge} {vdd})
+Vtrim42 trim42 0 pwl(0 0 {first_step+42*period} 0 {first_step+42*period+edge} {vdd})
+Vtrim43 trim43 0 pwl(0 0 {first_step+43*period} 0 {first_step+43*period+edge} {vdd})
+Vtrim44 trim44 0 pwl(0 0 {first_step+44*period} 0 {first_step+44*period+edge} {vdd})
+Vtrim45 trim45 0 pwl(0 0 {first_step+45*period} 0 {first_step+45*period+edge} {vdd})
+Vtrim46 trim46 0 pwl(0 0 {first_step+46*period} 0 {first_step+46*period+edge} {vdd})
+Vtrim47 trim47 0 pwl(0 0 {first_step+47*period} 0 {first_step+47*period+edge} {vdd})
+Vtrim48 trim48 0 pwl(0 0 {first_step+48*period} 0 {first_step+48*period+edge} {vdd})
+Vtrim49 trim49 0 pwl(0 0 {first_step+49*period} 0 {first_step+49*period+edge} {vdd})
+Vtrim50 trim50 0 pwl(0 0 {first_step+50*period} 0 {first_step+50*period+edge} {vdd})
+Vtrim51 trim51 0 pwl(0 0 {first_step+51*period} 0 {first_step+51*period+edge} {vdd})
+Vtrim52 trim52 0 pwl(0 0 {first_step+52*period} 0 {first_step+52*period+edge} {vdd})
+Vtrim53 trim53 0 pwl(0 0 {first_step+53*period} 0 {first_step+53*period+edge} {vdd})
+Vtrim54 trim54 0 pwl(0 0 {first_step+54*period} 0 {first_step+54*period+edge} {vdd})
+Vtrim55 trim55 0 pwl(0 0 {first_step+55*period} 0 {first_step+55*period+edge} {vdd})
+Vtrim56 trim56 0 pwl(0 0 {first_step+56*period} 0 {first_step+56*period+edge} {vdd})
+Vtrim57 trim57 0 pwl(0 0 {first_step+57*period} 0 {first_step+57*period+edge} {vdd})
+Vtrim58 trim58 0 pwl(0 0 {first_step+58*period} 0 {first_step+58*period+edge} {vdd})
+Vtrim59 trim59 0 pwl(0 0 {first_step+59*period} 0 {first_step+59*period+edge} {vdd})
+Vtrim60 trim60 0 pwl(0 0 {first_step+60*period} 0 {first_step+60*period+edge} {vdd})
+Vtrim61 trim61 0 pwl(0 0 {first_step+61*period} 0 {first_step+61*period+edge} {vdd})
+Vtrim62 trim62 0 pwl(0 0 {first_step+62*period} 0 {first_step+62*period+edge} {vdd})
 
 * input held 100 mV apart through 50 ohm, so the comparators decide cleanly
 Vinputp inputp_source 0 0.85
@@ -81,13 +81,15 @@ Vinputn inputn_source 0 0.75
 Rinputp inputp_source inp 50
 Rinputn inputn_source inn 50
 
-.option noinit klu
+* reltol 3e-5 with device bypass, checked against half the reltol and time step
+.option noinit klu reltol=3e-5 bypass=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate)
-tran 100p 750n 90n
+tran 100p 690n
 wrdata trim.txt v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate)
+shell ps -o cputimes=ngspice_cpu_seconds -p $$
 .endc
 .end

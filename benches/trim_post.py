@@ -11,27 +11,27 @@ from measure import edges, post, waves  # noqa: E402
 CODES = 64
 MID = 32
 PERIOD = 10e-9
-WINDOW = (100e-9, 740e-9)
+WINDOW = (50e-9, 690e-9)
 GATE = ("v(xdut.xchannel0.xswitchp.gate)", "v(xdut.xchannel1.xswitchp.gate)")
 
 
 def instants(path, vdd):
-    """Channel 1 sampling instant at each code, and the smallest gap over the sweep."""
+    """Channel 1 sampling instant at each code against channel 0, and the smallest gap.
+
+    Each channel 1 sample is taken against the channel 0 sample before it, less half
+    a period, so a drift common to both channels drops out.
+    """
     run = waves.read_wrdata(path, required=("v(phi0)", "v(phi1)") + GATE)
     time_axis = run["time"]
-    samples = edges.half_swing_falls(time_axis, run[GATE[1]], detect=vdd / 2, settle=150e-12)
-    samples = samples[(samples >= WINDOW[0]) & (samples < WINDOW[1])]
-    if samples.size != CODES:
-        raise edges.EdgeError(f"{path}: {samples.size} channel 1 samples for {CODES} codes")
-    crossing = {}
-    for channel in (0, 1):
-        phi = run[f"v(phi{channel})"]
-        for direction in ("fall", "rise"):
-            found = edges.crossings(time_axis, phi, vdd / 2, direction)
-            crossing[f"{direction}{channel}"] = found[(found >= WINDOW[0]) & (found < WINDOW[1])]
-    gap = edges.smallest_gap(crossing["fall0"], crossing["rise1"], crossing["fall1"],
-                             crossing["rise0"], PERIOD)
-    return samples - PERIOD * np.arange(CODES), gap
+    samples = [edges.half_swing_falls(time_axis, run[gate], detect=vdd / 2, settle=150e-12)
+               for gate in GATE]
+    later = samples[1][(samples[1] >= WINDOW[0]) & (samples[1] < WINDOW[1])]
+    if later.size != CODES:
+        raise edges.EdgeError(f"{path}: {later.size} channel 1 samples for {CODES} codes")
+    earlier = edges.preceding(later, samples[0], PERIOD)
+    gap = edges.smallest_phase_gap(time_axis, run["v(phi0)"], run["v(phi1)"], vdd / 2, *WINDOW,
+                                   PERIOD)
+    return later - earlier - PERIOD / 2, gap
 
 
 def figures(moments):

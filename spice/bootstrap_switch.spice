@@ -35,6 +35,12 @@ xkick_p kick phi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xphi_delayed_n phi_delayed phi_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: prompt fall after sampling
 xphi_delayed_p phi_delayed phi_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.42/0.5: rises 0.5 ns after phi, later than the gate
 
+* start pulse, high for the first 0.5 ns of track
+xstart_pa start_stack phi_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: start pulse rises in 60 ps
+xstart_pb start kick start_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as the upper device
+xstart_na start kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: light load on kick
+xstart_nb start phi_delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: ends the pulse
+
 * Grounding of the bottom plate ends when the gate has risen at track start
 * (pulldown follows the gate there), because a floating bottom plate cannot
 * supply the gate charge and is driven below ground.
@@ -46,15 +52,23 @@ xground_bar_n ground_bar ground_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0
 xground_bar_p ground_bar ground_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: equal edges
 
 * The pump is released with phi, before the top plate rises above vdd, or
-* xcharge conducts backwards and drains the boost capacitor.
-xcharge_enable_pa charge_stack ground_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: drives one 20 fF pump capacitor
-xcharge_enable_pb charge_enable phi charge_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as the upper device
+* xcharge conducts backwards and drains the boost capacitor. ground_bar switches
+* last and so drives the device next to the output. In the other order the stack
+* node floats above vdd through the whole track phase.
+xcharge_enable_pa charge_stack phi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: drives one 20 fF pump capacitor
+xcharge_enable_pb charge_enable ground_bar charge_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: as the upper device
 xcharge_enable_na charge_enable phi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: equal edges
 xcharge_enable_nb charge_enable ground_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: equal edges
 xcharge_bar_n charge_bar charge_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: drives the other pump capacitor
 xcharge_bar_p charge_bar charge_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: equal edges
 
 * boost capacitor recharge
+* While the gate rises at track start, xbottom_start feeds the bottom plate from the
+* input. Without it the gate charge is drawn through the ground switch, which takes
+* the bottom plate below ground and puts more than vdd across that switch and
+* xpass_on. The start pulse ends long before the sampling edge, so the device injects
+* no charge into the sample.
+xbottom_start bottom start vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: holds the bottom plate up while the gate rises
 xbottom_ground bottom ground_enable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: bottom plate grounded within 20 ps
 xcharge vdd pump top vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/0.15: top plate within 1% of vdd by the end of hold
 xpump_a vdd pump_bar pump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5/0.15: refills one pump node per phase

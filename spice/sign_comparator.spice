@@ -5,7 +5,7 @@
 * fire delay
 XPD1 drive phi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/0.15: on-resistance a tenth of the delay resistor
 XND1 drive phi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15: keeps the phi load near 4 fF
-XRD1 drive ramp vss sky130_fd_pr__res_high_po_0p35 l=24 ; 27 kohm sets the fire delay with the gate capacitor
+XRD1 drive ramp vss sky130_fd_pr__res_high_po_0p35 l=27 ; 30 kohm sets the fire delay with the gate capacitor
 * The delay capacitor is a PMOS gate, because its oxide spread (3.6 %) is a third of the MIM corner
 * and it grows at the fast corner, which offsets part of the resistor corner.
 XCD1 vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/1: 33 fF, inverted up to mid supply

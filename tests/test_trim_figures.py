@@ -44,3 +44,63 @@ def test_a_code_that_moves_the_wrong_way_gives_a_negative_step():
 def test_wrong_code_count_fails():
     with pytest.raises(ValueError):
         trim_post.figures(np.zeros(63))
+
+
+def write_sweep(path, offsets, drift=0.0, count=64):
+    """A trim record: channel 0 samples at 8 ns, channel 1 at 3 ns plus its offset per code.
+
+    Every edge is a smooth step 20 ps wide, sampled every 2 ps around it.
+    """
+    period = trim_post.PERIOD
+    edges_of = {name: ([], []) for name in ("phi0", "phi1", "gate0", "gate1")}
+    for index in range(count + 5):
+        for channel, phase in ((0, 8e-9), (1, 3e-9)):
+            code = index - 5
+            moment = index * period + phase + drift * index * period
+            if channel == 1 and 0 <= code < len(offsets):
+                moment += offsets[code]
+            for name, lead in ((f"gate{channel}", 0.0), (f"phi{channel}", 100e-12)):
+                edges_of[name][0].append(moment - lead)
+                edges_of[name][1].append(moment - lead + 5.17e-9)
+    moments = np.concatenate([np.concatenate(pair) for pair in edges_of.values()])
+    fine = (moments[:, None] + np.arange(-100e-12, 100e-12, 2e-12)[None, :]).ravel()
+    axis = np.unique(np.concatenate([np.arange(0, moments.max() + 1e-9, 1e-9), fine]))
+    axis = axis[axis >= 0]
+
+    def smooth(center):
+        return 0.5 * (1 + np.tanh((axis[:, None] - np.asarray(center)[None, :]) / 10e-12)).sum(1)
+
+    columns = []
+    for name, high in (("phi0", 1.8), ("phi1", 1.8), ("gate0", 2.6), ("gate1", 2.6)):
+        falls, rises = edges_of[name]
+        columns.append(high * (1 - smooth(falls) + smooth(rises)))
+    names = "time v(phi0) v(phi1) v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate)"
+    np.savetxt(path, np.column_stack([axis, *columns]), header=names, comments="")
+
+
+def test_instants_follow_channel_1_against_channel_0(tmp_path):
+    offsets = -np.arange(64) * 1.1e-12
+    path = tmp_path / "trim.txt"
+    write_sweep(path, offsets)
+    moments, gap = trim_post.instants(path, 1.8)
+    assert moments - moments[0] == pytest.approx(offsets, abs=1e-15)
+    figures = trim_post.figures(moments)
+    assert figures["step_min_ps"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["range_above_ps"] == pytest.approx(31 * 1.1, abs=1e-3)
+    assert gap * 1e12 == pytest.approx(170 - 63 * 1.1, abs=0.05)
+
+
+def test_common_drift_of_both_channels_drops_out(tmp_path):
+    offsets = -np.arange(64) * 1.1e-12
+    path = tmp_path / "trim.txt"
+    write_sweep(path, offsets, drift=1e-4)
+    moments, _ = trim_post.instants(path, 1.8)
+    steps = (moments[:-1] - moments[1:]) * 1e12
+    assert steps == pytest.approx(np.full(63, 1.1), abs=0.01)
+
+
+def test_a_missing_code_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    write_sweep(path, -np.arange(63) * 1e-12, count=63)
+    with pytest.raises(ValueError):
+        trim_post.instants(path, 1.8)

@@ -13,39 +13,52 @@ HEAD = """\
 + {ports}
 + vcs0 vcs1 vdd vss
 
-* Every current source is a 2/2 unit or a multiple of it, because narrow and wide
-* devices of one W/L differ by a factor of three in this kit. mult scales the
-* mismatch draw to the multiple's area.
+* Every PMOS source is the 1/4 unit or an m copy of it. A single wide device and a
+* row of narrow ones differ by 12% in current at one gate voltage in this kit, and
+* an m copy keeps one device's model with the mismatch draw of the whole area.
 
-* reference, from the ibias pin
-* 88 units: one unit carries ibias/88
-XMREF ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=88 mult=88 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference
+* 11 units: one unit carries ibias/11, 0.91 uA, about 0.25 V above threshold
+XMREF ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim side: base source, then the steered units
-* 189 units
-XMBASE1 vcs1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=189 mult=189 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trim side base
+* 189 units: 63 units are a third of the base, so code 32 is 221 units (200 uA)
+XMBASE1 vcs1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=189 mult=189 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Each unit is steered by a complementary pair of PMOS switches, its bit and a local
+* inverse, into vcs1 or into the park node. The park node sits within 0.1 V of vcs1
+* over the code range, so a step moves little charge into vcs1.
 """
 
 UNIT = """\
-XMU{k} unit{k} ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS{k} unit{k} trim{k} deg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMD{k} vss trim{k} unit{k} vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU{k} unit{k} ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS{k} vcs1 bar{k} unit{k} vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP{k} park trim{k} unit{k} vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIN{k} bar{k} trim{k} vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIP{k} bar{k} trim{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 """
 
 TAIL = """\
 
-* trim side replica of the converter tail
-* two 6/1 units and 5.2 kohm: one sixth of the tail, so the tail runs at six times the branch
-XMREP1 vcs1 vcs1 deg1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRREP1 deg1 vss vss sky130_fd_pr__res_high_po w=1.41 l=22 mult=1
+* trim side replica
+* one converter tail device and resistor: the tail runs at three times this branch,
+* and the step is the mirror ratio times the unit current
+XMREP1 vcs1 vcs1 deg1 vss sky130_fd_pr__nfet_01v8 w=47 l=0.8 nf=4 ad=6.815 as=10.2225 pd=48.16 ps=72.24
+XRREP1 deg1 vss vss sky130_fd_pr__res_high_po w=5.73 l=10.2 mult=1
 
-* mid side: same base and 32 units as one device, always steered in
-XMBASE0 vcs0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=189 mult=189 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 32 units and their switches, always on
-XMMID0 mid0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSMID0 mid0 vdd deg0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMREP0 vcs0 vcs0 deg0 vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRREP0 deg0 vss vss sky130_fd_pr__res_high_po w=1.41 l=22 mult=1
+* mid side: the same base and 32 units, always steered in
+XMBASE0 vcs0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=189 mult=189 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMMID0 mid0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSMID0 vcs0 vss mid0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREP0 vcs0 vcs0 deg0 vss sky130_fd_pr__nfet_01v8 w=47 l=0.8 nf=4 ad=6.815 as=10.2225 pd=48.16 ps=72.24
+XRREP0 deg0 vss vss sky130_fd_pr__res_high_po w=5.73 l=10.2 mult=1
+
+* park node
+* half a replica fed by 80 units plus the parked ones: at code 32 it carries half
+* the trim branch, and at codes 0 and 63 it stays within 0.1 V of vcs1
+XMBASEP park ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=80 mult=80 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREPP park park degp vss sky130_fd_pr__nfet_01v8 w=23.5 l=0.8 nf=2 ad=3.4075 as=6.815 pd=24.08 ps=48.16
+XRREPP degp vss vss sky130_fd_pr__res_high_po w=2.85 l=10.2 mult=1
 .ends dtbg
 """
 
@@ -55,8 +68,6 @@ def main():
     words = ports.split()
     lines = [" ".join(words[i:i + 16]) for i in range(0, UNITS, 16)]
     text = HEAD.format(ports="\n+ ".join(lines))
-    text += ("* 2/2 unit sources, each steered into the degeneration node or to vss. They enter\n"
-             "* below the replica, where an NMOS switch keeps 1.4 V of drive at ss, -40 C.\n")
     for k in range(UNITS):
         text += UNIT.format(k=k)
     text += TAIL

@@ -73,9 +73,9 @@ xhold_step xstep.vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 
 * terminal pairs of every device, from the subcircuit
-set gate_pairs = ( gate vout gate vin gate bottom pass_gate top pass_gate gate gate top vdd pass_on vdd pass_gate phi bottom phi pass_on vdd pulldown vdd gate phi_bar vss phi_bar pulldown phi vss phi phi_bar phi vdd phi kick phi_bar phi_delayed phi_bar vdd phi_delayed vdd phi_delayed ground_stack pulldown ground_stack pulldown ground_enable pulldown vss phi_delayed vss phi_delayed ground_enable ground_enable vss ground_enable ground_bar ground_enable vdd ground_bar vdd ground_bar charge_stack phi charge_stack phi charge_enable ground_bar vss ground_bar charge_enable charge_enable vss charge_enable charge_bar charge_enable vdd ground_enable bottom pump top pump vdd pump_bar pump pump_bar vdd )
-set channel_pairs = ( vin vout bottom vin gate top pass_gate top pass_gate pass_on pass_on bottom bottom gate gate pulldown pulldown vss phi_bar vss phi_bar vdd kick vss kick vdd phi_delayed vss phi_delayed vdd ground_stack vdd ground_enable ground_stack ground_enable vss ground_bar vss ground_bar vdd charge_stack vdd charge_enable charge_stack charge_enable vss charge_bar vss charge_bar vdd bottom vss vdd top vdd pump vdd pump_bar )
-set junction_pairs = ( vin vss vout vss bottom vss gate top pass_gate top pass_gate vss pass_on vss gate vss pulldown vss phi_bar vss phi_bar vdd kick vss kick vdd phi_delayed vss phi_delayed vdd ground_stack vdd ground_enable vdd ground_enable vss ground_bar vss ground_bar vdd charge_stack vdd charge_enable vdd charge_enable vss charge_bar vss charge_bar vdd vdd vss top vss pump vss pump_bar vss )
+set gate_pairs = ( gate vin gate bottom pass_gate gate vdd pass_gate phi pass_on vdd gate phi_bar pulldown phi phi_bar phi kick phi_bar phi_delayed phi_delayed start_stack kick start phi_delayed start phi_delayed ground_stack pulldown ground_enable phi_delayed ground_enable ground_enable ground_bar phi charge_stack ground_bar charge_enable phi charge_enable charge_enable charge_bar start bottom ground_enable bottom pump vdd pump_bar vdd gate vout pass_gate top gate top vdd pass_on phi bottom vdd pulldown phi_bar vss phi vss phi vdd phi_bar vdd phi_delayed vdd kick start_stack kick vss phi_delayed vss pulldown ground_stack pulldown vss ground_enable vss ground_enable vdd ground_bar charge_stack ground_bar vss charge_enable vss charge_enable vdd start vin pump top pump_bar pump )
+set channel_pairs = ( vin vout bottom vin gate top pass_gate top pass_gate pass_on pass_on bottom bottom gate gate pulldown pulldown vss phi_bar vss phi_bar vdd kick vss kick vdd phi_delayed vss phi_delayed vdd start_stack vdd start start_stack start vss ground_stack vdd ground_enable ground_stack ground_enable vss ground_bar vss ground_bar vdd charge_stack vdd charge_enable charge_stack charge_enable vss charge_bar vss charge_bar vdd bottom vss vdd top vdd pump vdd pump_bar )
+set junction_pairs = ( vin vss vout vss bottom vss gate top pass_gate top pass_gate vss pass_on vss gate vss pulldown vss phi_bar vss phi_bar vdd kick vss kick vdd phi_delayed vss phi_delayed vdd start_stack vdd start vdd start vss ground_stack vdd ground_enable vdd ground_enable vss ground_bar vss ground_bar vdd charge_stack vdd charge_enable vdd charge_enable vss charge_bar vss charge_bar vdd vdd vss top vss pump vss pump_bar vss )
 set stressed = ( x5 xp )
 
 save v(vdd_dc) v(clock) i(vdd_pair) i(vphi_meter) i(vstep_meter)
@@ -83,7 +83,7 @@ save v(xp.vout) v(xn.vout)
 save v(x1.vin) v(x1.vout) v(x1.gate) v(x2.vin) v(x2.vout) v(x2.gate) v(x3.vin) v(x3.vout) v(x3.gate)
 save v(x4.vin) v(x4.vout) v(x4.gate) v(x1.phi) v(x2.phi) v(x3.phi) v(x4.phi)
 foreach instance $stressed
-  foreach node vin vout phi vdd vss gate top bottom pass_gate pass_on kick pulldown phi_bar phi_delayed ground_enable ground_stack ground_bar charge_enable charge_stack charge_bar pump pump_bar
+  foreach node vin vout phi vdd vss gate top bottom pass_gate pass_on kick pulldown phi_bar phi_delayed ground_enable ground_stack ground_bar charge_enable charge_stack charge_bar pump pump_bar start start_stack
     save v({$instance}.{$node})
   end
 end
@@ -232,5 +232,6 @@ echo "worst channel pair: $channel_where"
 echo "worst junction pair: $junction_where"
 
 echo "missing_measures = $&missing"
+shell ps -o cputimes=ngspice_cpu_seconds -p $$
 .endc
 .end

@@ -1,4 +1,4 @@
-clock path block bench: dtbg and both dtsec at a set of codes
+clock path block bench: dtbg and both dtsec at a set of codes, vcs ripple and time constant
 
 .param code=32
 .param tclk=10n
@@ -86,29 +86,49 @@ Xbias ibias
 + vcs0 vcs1 vdd 0 dtbg
 Xsec0 clkp clkn vcs0 r0 vdd 0 dtsec
 Xsec1 clkn clkp vcs1 r1 vdd 0 dtsec
-Cr0 r0 0 15f
-Cr1 r1 0 15f
 
-.option noinit
-.tran 2p 44n 0 5p
+* nonoverlap input
+Cr0 r0 0 30f
+Cr1 r1 0 30f
+
+* The time constant of vcs1 comes from a small-signal current into it with the
+* clock stopped; the bias point is that of one clock phase.
+Iprobe 0 vcs1 dc 0 ac 1
+
+.option noinit klu reltol=1e-5
 .control
 set num_threads=1
-save v(clkp) v(clkn) v(r0) v(r1) v(xsec0.starved) v(xsec1.starved) v(vcs0) v(vcs1) @vdd[i]
+save v(clkp) v(clkn) v(r0) v(r1) v(vcs0) v(vcs1) v(vdd) @vdd[i]
 foreach c 0 32 63
   alterparam code=$c
   reset
-  run
-  let vmid = 0.9
+  tran 10p 44n
   meas tran t0 when v(r0)=0.9 fall=4
   meas tran t1 when v(r1)=0.9 fall=4
   meas tran tck0 when v(clkp)=v(clkn) cross=7
   meas tran tck1 when v(clkp)=v(clkn) cross=8
   meas tran vc0 avg v(vcs0) from=31n to=41n
   meas tran vc1 avg v(vcs1) from=31n to=41n
+  meas tran top1 max v(vcs1) from=31n to=41n
+  meas tran bottom1 min v(vcs1) from=31n to=41n
   meas tran idd avg i(vdd) from=31n to=41n
-  let d0 = (t0 - tck1)*1e12
-  let d1 = (t1 - tck0)*1e12
-  print d0 d1 vc0 vc1 idd
+  meas tran supply avg v(vdd) from=31n to=41n
+  let delay0_ps = (t0 - tck1)*1e12
+  let delay1_ps = (t1 - tck0)*1e12
+  let ripple1_mv = (top1 - bottom1)*1e3
+  let power_mw = -idd*supply*1e3
+  print delay0_ps
+  print delay1_ps
+  print ripple1_mv
+  print power_mw
+  ac dec 40 1e6 1e11
+  let gain = mag(v(vcs1))
+  meas ac r_low find gain at=1e6
+  let corner_gain = r_low/sqrt(2)
+  meas ac f_corner when gain=corner_gain fall=1
+  let tau_vcs_ns = 1e9/(2*pi*f_corner)
+  print tau_vcs_ns
+  setplot tran1
 end
 .endc
 .end

@@ -62,6 +62,7 @@ let vmid = vdd_value/2
 let fire_min = 1
 let fire_max = 0
 let decide_max = 0
+let settle_max = 0
 let errors = 0
 let kick_diff = 0
 let kick_diff_small = 0
@@ -123,6 +124,16 @@ while k le 9
     if decide gt decide_max
       let decide_max = decide
     end
+    let settle_level = vdd_value*(0.1 + 0.8*expects[k])
+    let tsettle = -1
+    meas tran tsettle when v(sign)=$&settle_level cross=1 td=$&tphi > /dev/null
+    if tsettle lt tphi
+      let errors = errors + 1
+    end
+    let settle = tsettle - tphi
+    if settle gt settle_max
+      let settle_max = settle
+    end
   end
 
   let tsettled = tphi + 400p
@@ -165,6 +176,7 @@ let phi_cap = abs(qphi)/v(vdd)[0]
 let fire_min_ns = fire_min*1e9
 let fire_max_ns = fire_max*1e9
 let decide_ns = decide_max*1e9
+let settle_ns = settle_max*1e9
 let power_uw = power*1e6
 let phi_cap_ff = phi_cap*1e15
 let kick_diff_mv = kick_diff*1e3
@@ -175,6 +187,7 @@ set vmid = "$&vmid"
 set fire_min_ns = "$&fire_min_ns"
 set fire_max_ns = "$&fire_max_ns"
 set decide_ns = "$&decide_ns"
+set settle_ns = "$&settle_ns"
 set sign_errors = "$&errors"
 set power_uw = "$&power_uw"
 set phi_cap_ff = "$&phi_cap_ff"
@@ -212,6 +225,7 @@ let offset_mv = ($low + $high)/2*1e3
 echo "fire_min_ns = $fire_min_ns"
 echo "fire_max_ns = $fire_max_ns"
 echo "decide_ns = $decide_ns"
+echo "settle_ns = $settle_ns"
 echo "sign_errors = $sign_errors"
 echo "offset_mv = $&offset_mv"
 echo "power_uw = $power_uw"
@@ -221,6 +235,7 @@ echo "kickback_diff_mv = $kick_diff_mv"
 echo "kickback_cm_mv = $kick_cm_mv"
 echo "kickback_diff_35mv_mv = $kick_diff_small_mv"
 echo "kickback_start_ps = $kick_start_ps"
+shell ps -o cputimes=ngspice_cpu_seconds -p $$
 .endc
 
 .end
