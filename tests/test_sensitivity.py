@@ -38,8 +38,10 @@ def test_sigma_follows_area_and_copies():
     shape = (0.008 * 8 / 0.8 + 0.992) * (0.035 * 7 / 47 + 0.965) * (0.001 * 56 / 37.6 + 0.999)
     assert large == pytest.approx(3.356e-3 * shape / math.sqrt(47 * 0.8 * 3))
     assert sensitivity.sigma("nfet_01v8", 47, 0.8, 12, CONSTANTS) == pytest.approx(large / 2)
-    assert sensitivity.sigma("pfet_01v8", 1, 4, 1, CONSTANTS) > sensitivity.sigma(
-        "nfet_01v8", 1, 4, 1, CONSTANTS)
+    assert sensitivity.sigma("pfet_01v8", 0.5, 0.15, 1, CONSTANTS) == pytest.approx(
+        5.856e-3 / math.sqrt(0.075))
+    assert sensitivity.sigma("nfet_01v8_lvt", 3, 0.15, 1, CONSTANTS) == pytest.approx(
+        5.456e-3 / math.sqrt(0.45))
     assert sensitivity.sigma("res_high_po", 5.73, 10.2, 1, CONSTANTS) == pytest.approx(
         2.06e-2 / math.sqrt(5.73 * 10.2))
 

@@ -21,7 +21,8 @@ THRESHOLD_STEP = 2e-3
 RESISTOR_STEP = 0.01
 
 # Threshold mismatch of the kit's device subcircuits: the constant from models_global
-# times the geometry factors of their delvto expression, over sqrt(w l mult).
+# over sqrt(w l mult). Only nfet_01v8 applies its geometry factors to the mismatch
+# term as well; the others apply them to the corner shift alone.
 CONSTANTS = {"nfet_01v8": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
              "nfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt",
              "pfet_01v8": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
@@ -66,7 +67,9 @@ def sigma(kind, w, l, mult, constants):
     """One device's mismatch sigma: volts of threshold, or the resistor's relative value."""
     if kind == "res_high_po":
         return constants[kind] / math.sqrt(w * l * mult)
-    shape = ((0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999))
+    shape = 1.0
+    if kind == "nfet_01v8":
+        shape = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
     return constants[kind] * shape / math.sqrt(w * l * mult)
 
 
@@ -142,18 +145,22 @@ def deck(chosen, vectors):
 
 
 def main():
-    skew_post = _skew_post()
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    constants = kit_constants(os.environ["SIGNOFF_HEADER"])
     chosen = targets()
-    vectors = " ".join(skew_post.VECTORS)
+    vectors = " ".join(_skew_post().VECTORS)
     (workdir / "sensitivity.sp").write_text(deck(chosen, vectors))
     with (workdir / "sensitivity.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "sensitivity.sp"], cwd=workdir, stdout=log,
                               stderr=subprocess.STDOUT, timeout=7200)
     if done.returncode != 0:
         raise SensitivityError("ngspice failed, see sensitivity.log")
+    report(workdir, float(os.environ["SIGNOFF_VDD"]), kit_constants(os.environ["SIGNOFF_HEADER"]),
+           chosen)
+
+
+def report(workdir, vdd, constants, chosen):
+    """Prints the table, largest term first, and the root sum of squares."""
+    skew_post = _skew_post()
 
     def skew(name):
         run = waves.read_wrdata(workdir / f"run_{name}.txt", required=skew_post.VECTORS)
