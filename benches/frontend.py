@@ -90,7 +90,7 @@ Csign0 sign0 0 5f
 Csign1 sign1 0 5f
 {injection}
 
-.option noinit klu bypass=1 reltol={RELTOL}
+.option noinit klu reltol={RELTOL}
 .tran {TIME_STEP} {stop}
 .control
 set num_threads=1

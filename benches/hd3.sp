@@ -11,8 +11,8 @@ Vinputn inputn_source 0 sin(0.8 -0.25 45meg 0 0 20)
 Rinputp inputp_source inp 50
 Rinputn inputn_source inn 50
 
-* reltol 1e-4 with device bypass, checked against half the reltol and time step
-.option noinit klu reltol=1e-4 bypass=1
+* reltol 1e-4, checked against half the reltol and time step
+.option noinit klu reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -81,8 +81,9 @@ Vinputn inputn_source 0 0.75
 Rinputp inputp_source inp 50
 Rinputn inputn_source inn 50
 
-* reltol 3e-5 with device bypass, checked against half the reltol and time step
-.option noinit klu reltol=3e-5 bypass=1
+* reltol 3e-5, checked against half the reltol and time step. Device bypass is left off: it
+* gave a false operating point at ff, -40 C, with vcs near the supply.
+.option noinit klu reltol=3e-5
 .control
 set num_threads=1
 set wr_singlescale

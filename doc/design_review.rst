@@ -1,7 +1,7 @@
 Design review of the Abbtrim plan
 =================================
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was then fixed. The table keeps each finding, its failing case, how the design answers it, and the test or run that covers it. Findings R4 to R6 and the two detector cases D1 and D2 concern the calibration loop, whose model and logic are not built yet, so their tests are named but do not run.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was then fixed. The first cut was reviewed again after it landed (R9 to R20), and the revised plan once more (R21 to R24). The table keeps each finding, its failing case, how the design answers it, and the test or run that covers it. Findings R4 to R6 and the two detector cases D1 and D2 concern the calibration loop, whose model and logic are not built yet, so their tests are named but do not run.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R2
      - skew bench, 30 seeds at tt: a small first stage on a 3.6 mV/ps ramp adds 4 to 10 ps of skew sigma.
      - serious
-     - Large first stage (n 1.5/0.5, p 6/0.5 um), 150 uA tail, falling edge samples. Budget target 3.5 ps.
-     - ``skew``: 30-seed sigma of ``untrimmed_ps`` with the threshold, tail and vcs terms printed for each seed.
+     - Superseded by R9 and R10: the first stage (n 14/0.15, p 80/0.15 um) trips on the straight part of the ramp, and the clock path runs at four times the first cut's current. Budget target 3.5 ps.
+     - ``skew``: 30-seed sigma of ``untrimmed_ps``, with the trip slope, the tail node at the trip and the stage intervals printed for each seed.
    * - R3
      - CI CPU time at the accuracy each row needs: 576 separate trim processes and a bisection on the injection overran 30 minutes.
      - serious
-     - One ngspice process per trim point looping the codes, a secant search for the injection capacitor, the three frontend runs in parallel.
-     - CI prints each bench's CPU time and the total wall time. The convergence check below.
+     - One ngspice process per trim point stepping the word once a period, a secant search for the injection capacitor against the pre-run, the three frontend runs in parallel.
+     - CI prints each bench's CPU time and the total. The convergence check below.
    * - R4
      - Band-limited random input from code 0: a 16-bit accumulator cannot hold the threshold near 3e4 that tracking needs, and the record exceeds Icarus in CI.
      - serious
@@ -52,6 +52,86 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - A 10-cycle pre-run fits the held values at each corner and places the samples 4.5 degrees from the zero crossings.
      - Every frontend run prints ``held_min_mv`` (35 mV or more) and ``sign_errors`` (zero).
+   * - R9
+     - dtsec at tt, code 32: the first stage output crossed mid supply with the starved node at 0.32 V, on the collapsed bottom of the ramp, with the tail in triode and the off pair device conducting; the edge moved 1.42 ps per mV of vcs.
+     - serious
+     - The first stage is a balanced inverter (n 14/0.15, p 80/0.15 um) that trips near 0.8 V at tt, where the ramp falls at 3 mV/ps with the pair saturated, and between 0.48 and 1.07 V over the corners. The pair is a regular-threshold 40/0.25 um device, so the ramp stays straight lower down.
+     - ``skew`` prints ``trip_slope{0,1}_mv_per_ps`` and ``tail_at_trip{0,1}_v``. The sensitivity table before and after is in the design notes (``make sensitivity``).
+   * - R10
+     - dtbg at tt: the replica, its resistor and the base source in weak inversion gave 3.1 ps of skew against the 1.0 ps budget.
+     - serious
+     - Four times the first cut's current at the same node voltages. The replica is one of the three tail units with its resistor, so the mirror ratio is 3, and every source is an m copy of a 1/4 um unit at 0.91 uA, in strong inversion.
+     - ``untrimmed_skew_sigma`` over 30 seeds; attempts 5 to 7 in the design notes.
+   * - R11
+     - Trim bench at tt: an up-step from a unit parked at 0.73 V dumped charge into the degeneration node, and the first step read 2.06 ps where 1.31 ps was settled.
+     - serious
+     - Complementary steering into vcs1 or a park node (R24). The bench reads each code one period after its step, against channel 0's sample before it.
+     - Each step one period after it was taken agrees with separate static runs at codes 0 to 1, 32 to 33 (tt), 0 to 1 (ff) and 62 to 63 (ss) within 0.02 ps; recorded in the design notes.
+   * - R12
+     - Clock feedthrough on vcs0 and vcs1: about 60 mV of ripple, cancelled only by the symmetry of the two nodes, so 1 fF of uneven coupling would give about 4 ps.
+     - serious once drawn
+     - No decoupling capacitor; vcs now carries about 1.3 pF of tail gates, so the same coupling moves the skew by about 1 ps. The layout draws vcs0 and vcs1 as a symmetric shielded pair.
+     - The clock-path block bench prints ``ripple1_mv`` at every corner (``make blocks``). Not covered yet: the extracted core's skew beside the schematic's, because the core is not drawn.
+   * - R13
+     - The step followed gm R / (1 + gm R) and so the resistor corner: 0.58 ps at the slow crossing and about 2 ps at the fast one (estimates).
+     - serious
+     - Replaced by R21: the units enter at the replica's drain, so the step is the mirror ratio times the unit current.
+     - ``make crossed`` runs the block benches at the crossed corners; the trim rows at every corner.
+   * - R14
+     - The non-overlap measure read 150 ps for a 50 ps overlap.
+     - serious
+     - Each fall is paired with the nearest rise of the other phase within half a period, and the signed difference is returned; a missing rise fails.
+     - tests/test_edges.py: overlaps of 50 ps in each direction, both orders, a missing rise.
+   * - R15
+     - A comparator firing 50 ps after the gate fall gave a wrong held value without error, and held_to_fire_ps was judged by nothing (586 ps at ff, -40 C).
+     - moderate
+     - The read fails when the firing comes less than 250 ps after the sample. The comparator's delay resistor is 30 kohm, so the firing comes 647 ps or more after the sample.
+     - Project rows ``held_to_fire`` (hd3, nine points) and ``frontend_held_to_fire``, at least 600 ps; tests/test_held.py with a kickback step and a ramp before the sample.
+   * - R16
+     - A slip that put both injection capacitors on phi1 would pass every frontend row.
+     - moderate
+     - The analysis is in measure/frontend.py and fails unless the phi1 run moves the skew up and the phi0 run moves it down.
+     - tests/test_frontend.py on a synthetic two-channel record, both capacitors on phi1 among the cases.
+   * - R17
+     - The skew bench read one channel pair while the skew still moved.
+     - minor
+     - The bench averages the two pairs with channel 0 at 38 and 48 ns, which agree within 0.1 ps with later ones.
+     - tests/test_skew_figures.py.
+   * - R18
+     - CI's CPU time did not fit a two-core machine.
+     - serious
+     - KLU on every deck; tolerances from each bench's convergence check; each deck prints its own CPU time. Device bypass was tried and left off, because it gave a false operating point at ff, -40 C.
+     - CI prints each bench's CPU time and the total; the figures are in the README.
+   * - R19
+     - The bottom-plate ground switch saw 2.12 V at ff.
+     - moderate
+     - A start device feeds the bottom plate from the input while the gate rises, and the pump stack is reordered; the ground switch is within the supply. Other devices still see up to 2.14 V for tens of picoseconds at the sampling edge.
+     - ``stress_v`` in ``hd3`` at nine points, project row ``switch_stress`` (at most 1.98 V), open in the pending list.
+   * - R20
+     - Stale comments and a wrong pending reason.
+     - minor
+     - The converter and bias netlists were rewritten with their comments; the pending reasons were rewritten.
+     - Read once more with this change.
+   * - R21
+     - gm R of 4 did not fit the headroom at ss, 1.62 V, -40 C.
+     - serious
+     - The units enter at the replica's drain through PMOS switches with about 1 V of drive at ss, and the resistor drop stays at 0.13 V.
+     - Trim rows at every corner and temperature.
+   * - R22
+     - A decoupling capacitor on vcs would slow its settling beyond what the trim bench reads.
+     - serious
+     - No decoupling capacitor; the small-signal time constant of vcs1 is 0.74 to 0.96 ns over the corners and crossings.
+     - The clock-path block bench prints ``tau_vcs_ns`` at every corner; the static-run comparison of R11.
+   * - R23
+     - The extracted core holds one device per drawn finger or copy, so the trim bench on it could cost several times the schematic's.
+     - serious
+     - Not covered yet: the core is not drawn. The plan is a merge of parallel devices in the simulated netlist.
+     - The trim bench's CPU time on the extracted core, once drawn.
+   * - R24
+     - A PMOS park device gated by the bit held each unit a threshold above the node it dumped into.
+     - serious
+     - Each unit steers between vcs1 and a park node through a complementary pair of PMOS switches (its bit and a local inverse); the park node, a half replica fed by 80 units plus the parked ones, stays within 0.1 V of vcs1 over the code range.
+     - The static-run comparison of R11.
    * - D1
      - Non-coherent tone near 1 MHz, 0.16 V peak, comparator offsets of +5 and -5 mV: the zero crossings of the channels lie 10 ns apart, the update reverses, and the word walks to a rail 31 to 42 ps off. The hold on differing adjacent pairs never acts, because then f[n] is zero anyway.
      - serious
@@ -66,4 +146,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Convergence
 -----------
 
-Halving reltol and the time step of a bench must move its figures by less than a tenth of their margin: ``step_min_ps`` by under 0.02 ps, ``shift_error_ps`` by under 0.2 ps and ``hd3_dbc`` by under 0.5 dB. ``make converge`` runs the frontend bench that way, and the results are recorded in the design notes.
+Halving reltol and the time step of a bench must move its figures by less than a tenth of their margin. ``make converge`` runs each bench that way at tt, and the results are recorded in the design notes.

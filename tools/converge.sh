@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs each bench at tt with half the reltol and half the time step, beside a normal run.
+# Runs one bench at tt with half its reltol and half its time step, beside a normal run.
 # Usage: tools/converge.sh BENCH   (trim, hd3, skew or frontend)
 set -euo pipefail
 bench=$1
@@ -12,14 +12,24 @@ if [ "$bench" = frontend ]; then
   exit 0
 fi
 
-sed 's/^tran 100p /tran 50p /' "benches/$bench.sp" > "$out/$bench.sp"
-sed -e "s|^deck = \"benches/$bench.sp\"|deck = \"$out/$bench.sp\"|" \
-    -e 's|^options = "reltol=1e-5"|options = "reltol=5e-6"|' \
-    -e 's|^include = "signoff/|include = "signoff/|' signoff/abbtrim.toml > signoff/dev_converge.toml
+# The deck's own option line holds its reltol; the fine copy halves it and the step.
+deck=benches/$bench.sp
+reltol=$(sed -n 's/^\.option .*reltol=\([0-9.eE+-]*\).*/\1/p' "$deck")
+if [ -z "$reltol" ]; then
+  echo "converge: $deck sets no reltol on its .option line" >&2
+  exit 1
+fi
+half=$(python3 -c "print(f'{$reltol / 2:g}')")
+sed -e "s/^\(\.option .*\)reltol=$reltol/\1reltol=$half/" -e 's/^tran 100p /tran 50p /' \
+  "$deck" > "$out/$bench.sp"
+grep -q "reltol=$half" "$out/$bench.sp"
+grep -q '^tran 50p ' "$out/$bench.sp"
+sed -e "s|^deck = \"$deck\"|deck = \"$out/$bench.sp\"|" signoff/abbtrim.toml > signoff/dev_converge.toml
 grep -q "deck = \"$out/$bench.sp\"" signoff/dev_converge.toml
-grep -q 'options = "reltol=5e-6"' signoff/dev_converge.toml
+
 at=()
-if [ "$bench" != skew ]; then at=(--at temp=27); fi
-signoff sim signoff/abbtrim.toml "$bench" --corner tt --samples 0 "${at[@]}" --out "$out/${bench}_normal"
-signoff sim signoff/dev_converge.toml "$bench" --corner tt --samples 0 "${at[@]}" --out "$out/${bench}_fine"
+samples=(--samples 0)
+if [ "$bench" = skew ]; then samples=(--samples 3); else at=(--at temp=27); fi
+signoff sim signoff/abbtrim.toml "$bench" --corner tt "${samples[@]}" "${at[@]}" --out "$out/${bench}_normal"
+signoff sim signoff/dev_converge.toml "$bench" --corner tt "${samples[@]}" "${at[@]}" --out "$out/${bench}_fine"
 rm -f signoff/dev_converge.toml

@@ -1,15 +1,77 @@
 # Design notes
 
-Each entry is a failure met while designing the first cut, with its cause and the fix. Figures come from `signoff sim` runs of the block benches in benches/blocks or of the project benches, at the corner named.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from `signoff sim` runs of the block benches in benches/blocks or of the project benches, at the corner named, unless an entry names another run. The entries under "First cut" describe the design before the clock path was redesigned; they are kept because the causes still hold.
 
 ## Where the design departs from the plan
 
-- The trim units enter the trim replica at its degeneration node, not at vcs1, so that an NMOS switch keeps its drive at ss, -40 C (see Trim collapsed below). They act through the resistor drop alone.
-- The starved node carries a 9 fF MIM capacitor, and the first stage is n 1.5/0.5 and p 6/0.5 um, so that the range clears 20 ps and the stage switches on the straight part of the ramp.
-- vcs0 and vcs1 have no decoupling capacitor, which keeps their settling near 5 ns.
-- The trim bench steps the word by one unit each period in one transient instead of restarting at each code. A restart needs two periods of settling from the operating point, which made one point cost over 20 minutes. The price is a residual of each code step, which cancels in every step but the first (see Trim bench below).
+- The starved node carries a 20 fF MIM capacitor besides the first stage's gate, which sets the range near 30 ps above mid code.
+- vcs0 and vcs1 have no decoupling capacitor. Their small-signal time constant is 0.74 to 0.96 ns, so the trim bench reads each code one period after its step.
+- The park node is fed by 80 unit copies plus the parked units into half a replica, not by a full copy of the branch current, which saves 100 uA and still keeps it within 0.1 V of vcs1.
 
-## Clock path (dtbg, dtsec)
+## Clock path redesign (dtsec, dtbg)
+
+The first cut's skew sigma was 6.91 ps over 30 seeds against 5 ps. The per-device sensitivities below (one threshold raised by 2 mV, or one resistor by 1%, at a time, at tt, weighted by the kit's mismatch sigma, with channel 0's twin counted as an equal second term) came from `make sensitivity`, which runs tools/sensitivity.py as a signoff command bench. Their root sum of squares, 8.5 ps, is above the 30-seed sigma, because the small pair devices are not linear over 2 mV; it ranks the terms correctly.
+
+| Device, first cut | Size | ps per mV or % | Sigma | Skew sigma, ps |
+|---|---|---|---|---|
+| input pair, diode side | lvt 3/0.15 | -0.502 | 8.13 mV | 5.78 |
+| input pair, starved side | lvt 3/0.15 | +0.279 | 8.13 mV | 3.21 |
+| output inverter NMOS | 1.5/0.15 | +0.141 | 14.1 mV | 2.82 |
+| first stage PMOS | 6/0.5 | +0.553 | 3.38 mV | 2.65 |
+| mirror output | 6/0.15 | -0.210 | 6.17 mV | 1.83 |
+| replica, each side | 6/1 x2 | 1.43 | 1.04 mV | 1.49 each |
+| base source, each side | 2/2 x189 | 5.10 | 0.21 mV | 1.09 each |
+| tail | 6/1 x12 | +1.474 | 0.42 mV | 0.88 |
+| replica resistor, each side | 1.41/22 | 2.3 ps/% | 0.37% | 0.86 each |
+| all others | | | | under 0.9 |
+
+The same table for the design as it stands, from `make sensitivity` on this change. The root sum of squares is 1.87 ps.
+
+| Device, redesign | Size | ps per mV or % | Sigma | Skew sigma, ps |
+|---|---|---|---|---|
+| switch phi_bar inverter PMOS | 3/0.15 | +0.057 | 8.73 mV | 0.70 |
+| input pair, starved side | 40/0.25 | +0.341 | 1.29 mV | 0.62 |
+| input pair, diode side | 40/0.25 | -0.330 | 1.29 mV | 0.60 |
+| replica, each side | 47/0.8 | 0.98 | 0.57 mV | 0.56 each |
+| mirror output | 24/0.15 | -0.117 | 3.09 mV | 0.51 |
+| tail | 47/0.8 x3 | +1.005 | 0.33 mV | 0.47 |
+| first stage NMOS | 14/0.15 | -0.083 | 3.31 mV | 0.39 |
+| replica resistor, each side | 5.73/10.2 | 1.43 ps/% | 0.27% | 0.38 each |
+| output inverter NMOS | 6/0.25 | +0.063 | 3.57 mV | 0.32 |
+| tail resistors | 5.73/10.2 x3 | 1.41 ps/% | 0.16% | 0.31 |
+| switch pull-down | 8/0.15 | +0.048 | 4.53 mV | 0.31 |
+| mirror diode | 48/0.15 | +0.098 | 2.18 mV | 0.30 |
+| first stage PMOS | 80/0.15 | +0.117 | 1.69 mV | 0.28 |
+| base source, each side | 1/4 x189 | 1.23 | 0.21 mV | 0.26 each |
+| all others | | | | under 0.17 |
+
+**The first stage decided on the collapsed ramp.** With a 3/0.15 um LVT pair at 150 uA, the starved node pulled the tail node down with it once the pair left saturation, and the tail node's capacitance then took the tail current; the slope fell from 5 to 0.9 mV/ps where the first stage, weak at L = 0.5 um, finally switched. The pair is now a regular 40/0.25 um device, which keeps the ramp straight down to about 1.3 V less its threshold, and the first stage trips higher on it (next entries).
+
+**A PMOS-referenced first stage followed the corner.** A p-heavy first stage (p 64/0.15, n 1/0.5 um) trips at vdd less the PMOS threshold less its own delay: 0.49 V at ss and 1.35 V at ff. The range above mid code then ran from 18.5 ps at ff to 42 ps at ss. A balanced inverter (p 80/0.15, n 14/0.15 um) moves the other way with the n threshold, and trips at 0.48 V at ss, 0.80 V at tt and 1.07 V at ff, with the range above mid code between 29 and 33 ps at the three corners.
+
+**Narrow and wide sources again.** A single 1/4 um unit carried 1.017 uA where each finger of a 32-finger device of the same width carried 0.906 uA, so the trim side ran three codes above the mid side and the untrimmed skew was -3.4 ps without mismatch. Every source is now an m copy of the one unit, and the skew without mismatch is -0.05 ps.
+
+**The switch start-up reads as skew.** At ss the sampling switches settle with a time constant near 10 ns after start, and both channels' instants drift by 3.5 ps together. The trim bench therefore reads channel 1 against channel 0's sample before it, and the skew bench reads the pairs with channel 0 at 38 and 48 ns. Initial conditions on the boost and pump nodes did not help at ss.
+
+**Mirror release.** After the clock crossing the mirror output keeps conducting while the diode node rises, and its threshold entered the edge at 0.21 ps/mV in the first cut. A 290 fF capacitor from the starved-side clock input onto the diode node releases it at the edge and lowered the 30-seed sigma from 1.98 to 1.72 ps in a development run, but it loads the clock and adds a capacitor per converter; the design leaves it out because the budget holds without it.
+
+**Per-unit inverters cost simulation time.** The local inverse of each unit adds 126 devices, which raised the cost of an iteration of the whole circuit by about 30% at tt (1.31 against 1.04 ms per iteration, serial runs of 60 ns). Device bypass (`.option bypass=1`) brought it back to 0.94 ms, but at ff, -40 C it made the transient's operating point fail its gmin stepping and settle on a false solution with ibias and vcs near the supply; the converters then stopped for 590 ns, and the CI run of this change lost its trim and hd3 points there. Bypass is off in every deck.
+
+## Untrimmed skew
+
+The attempts are numbered on from the four of the first cut (6.91, 8.74, 6.70 and 11.8 ps).
+
+- Attempt 5: four times the first cut's current, a balanced first stage (p 58/0.15, n 19/0.15 um), a 4/0.15 um output NMOS, the bias chain of R10 and a release capacitor on the mirror: 2.25 ps over 30 seeds at tt (development runs with the first cut's switch and comparator).
+- Attempt 6: as attempt 5 with a 40/0.25 um pair, p 80/0.15 and n 14/0.15 um in the first stage, a 6/0.25 um output NMOS and a 20 fF node capacitor: 1.72 ps.
+- Attempt 7: attempt 6 without the release capacitor, the design as it stands: 1.98 ps in the same development runs; the CI figure is in the README.
+
+## Trim bench
+
+**Steps read one period after the step.** The bench steps the word half a nanosecond after channel 1 samples and reads the next sample. Against separate runs held at the new code from the operating point, the step read one period after it agrees within 0.003 ps (tt, 32 to 33), 0.002 ps (tt, 0 to 1), 0.002 ps (ff, 0 to 1) and 0.02 ps (ss, 62 to 63), the last set by the switch start-up still drifting at 63 ns.
+
+**Edge crossings between simulator points.** A straight line between two accepted points cuts the bend of a fast edge, and the steps scattered by 0.026 ps rms between runs at 3e-5 and 1.5e-5, which made step_max move by 0.053 ps against a tenth of its margin of 0.047 ps. The half-swing crossing now lies on the cubic through the four points around it; the same two runs then differ by 0.036 ps in step_max and 0.0002 ps in step_min.
+
+## First cut: clock path (dtbg, dtsec)
 
 **Wide and narrow PMOS sources did not ratio.** At tt, 32 sources of 0.5/2 um carried 11.7 uA where one 16/2 um device carried 4.0 uA at the same gate voltage. The kit's narrow-width effect is that strong. Every current source in dtbg is now a 2/2 um unit or an `m` multiple of it, with `mult` set to the same number so that the mismatch draw scales with the area.
 
@@ -27,7 +89,7 @@ Each entry is a failure met while designing the first cut, with its cause and th
 
 **Transient runs stopped with "timestep too small" at 21 ns.** A deck with a 2 ps print step and no maximum step stopped on a clock breakpoint, at the tail's body node. A 100 ps print step lets the truncation-error control choose the step and runs four times faster. With reltol 1e-5 the edges agree with reltol 2e-6 runs within 0.01 ps.
 
-## nonoverlap
+## First cut: nonoverlap
 
 **Gap far too long (1165 ps at tt).** The first cut had a three-inverter feedback chain with L = 1 um. It is now one feedback inverter and a 4/4 um NMOS stack in the gate, which gives 139 to 278 ps over all corners and temperatures.
 
@@ -40,6 +102,10 @@ Each entry is a failure met while designing the first cut, with its cause and th
 **Offset toward the previous decision (3.4 mV).** A NAND SR latch straight on the StrongARM outputs loads them unequally, depending on the held state. Buffering the outputs brought it to 0.25 mV.
 
 **Slow decision at ss, -40 C (1.74 ns).** A keeper of L = 1 um fought the latch. L = 0.25 um gives 1.66 ns.
+
+**Fired before the held value could be read (586 ps at ff, -40 C).** The hd3 bench read the held value 100 ps before the comparator clock, and at the fast cold point the clock came 586 ps after the sampling edge against the 600 ps that the plan asks for. The delay resistor went from 27 to 30 kohm (l = 27 um); the firing now comes 647 ps or more after the sampling edge at the nine points, and the sign output settles within 1.77 ns of it.
+
+**Offset bench.** The channel's offset is found by successive approximation within one transient: from the second decision on, the differential input steps against each decision by 6 mV, halving every cycle, which brackets it within 0.19 mV after 7 decisions. Initial conditions on the boost and pump nodes cut the warm-up from four cycles to one. Over 30 seeds at tt the sigma is 3.23 mV (mean -0.12 mV), 3.18 mV of it from the comparator.
 
 ## bootstrap_switch
 
@@ -55,34 +121,55 @@ Each entry is a failure met while designing the first cut, with its cause and th
 
 **Negative dip on the delayed phi copy (-0.34 V).** Coupling in the NOR stacks put 2.3 V across their devices. Reordering the stacks fixed it.
 
-**Open: gate overstress at ff.** For a few tens of picoseconds the bottom-plate ground device sees 2.12 V gate to drain at ff, against the 1.98 V that the supply range allows. Ground switches of 4, 6 and 8 um gave 2.12, 2.10 and 2.08 V at ff but raised tt to 2.09 V, and an LVT clamp changed nothing. It stays on the pending list.
+**Gate overstress at ff, first cut.** For a few tens of picoseconds the bottom-plate ground device saw 2.12 V gate to drain at ff, against the 1.98 V that the supply range allows. Ground switches of 4, 6 and 8 um gave 2.12, 2.10 and 2.08 V at ff but raised tt to 2.09 V, and an LVT clamp changed nothing.
 
-## Untrimmed skew
+**Thick-oxide ground switch (attempt).** An nfet_g5v0d10v5 of 20/0.5 um with the thin device's on-resistance has a 35 fF gate, which needed a buffer and grounded the bottom plate 60 to 80 ps later. The top plate then sat at vin + vdd with the gate at 0, putting 2.27 to 2.41 V on xpass and xpass_off, and the undershoot of the bottom plate stayed. Dropped.
 
-The skew bench gives a sigma of 6.9 ps over 30 seeds at tt against the 5 ps limit, and it stays on the pending list. The stage terms show where it comes from: the converters give 6.6 ps, nonoverlap 0.5 ps and the switches 0.6 ps. Within the converter, from the clock crossing to the starved node at mid supply is 3.2 ps, the first stage 3.9 ps and the output inverter 2.8 ps.
+**Bottom plate driven below ground at track start.** The gate charge was drawn through the ground switch, so the bottom plate went below ground and xpass_on and the ground switch saw more than the supply. A 2/0.15 um device (xbottom_start) now feeds the bottom plate from the input for the first 0.5 ns of track, from a NOR of kick and the delayed phi. Its first form, two series devices on phi and a pulse, injected up to 1.6 mV of pedestal into the sample; a single device on a pulse that ends 0.5 ns into track gives 0.34 mV sigma over 30 seeds.
 
-- Attempt 1, the first cut: 6.91 ps.
-- Attempt 2, twice the replica and tail area: 8.74 ps, run while the sampling switch was also changing, and reverted.
-- Attempt 3, input pair lvt 6/0.25 um and mirror 32/0.3 and 12/0.3 um: 6.70 ps. The pair and mirror were not the main terms.
-- Attempt 4, a three-stage output buffer whose first inverter is minimum size, so that the first stage switches faster: 11.8 ps. The small inverter's own threshold mismatch dominated, and the change was reverted.
+**Floating pump stack node (2.19 to 2.24 V at ff).** The NOR's inner node floated above the supply through the whole track phase. The last-switching input now drives the device next to the output.
 
-The design keeps the first cut. The next attempt should enlarge the first stage and the output inverter together, with the starved node's MIM capacitor reduced to keep the ramp, since both inverters act on slow edges.
+**Wider pump devices (attempt).** 1 um pump devices removed the pump overshoot, but the pump level fell from 2.87 to 2.65 V, the top plate reached only 94% of vdd and Ron rose 15%. Reverted.
 
-## Trim bench
-
-**The first step reads high.** The stepping trim bench gives 2.10 ps for the step from code 0 to 1 at tt, where separate static runs at codes 0, 1, 2 and 3 give 1.44, 1.45 and 1.44 ps, and where the stepping bench's own later steps agree with the static runs. Each code step leaves a residual in vcs1 that a period does not clear. Later codes carry the same residual as their neighbours, so it cancels in their steps, but the first step has no predecessor. Ten periods of settling before code 0 did not change it, so it is the code step's own transient, not the start-up. The bench needs either two periods per code or a sweep that approaches code 0 in the steady state, and until then trim_step_max stays on the pending list with this reason.
+**Open: stress across the switch.** The hd3 bench now prints the largest voltage across any thin-oxide terminal pair of channel 0's p switch (`stress_v`, measure/stress.py reads the devices from the netlist). The ground switch is within the supply, but at the sampling edge the top plate stays at vin + vdd for 20 to 40 ps after the gate has fallen (xpass, pass_gate to gate), and logic nodes overshoot by 50 to 100 mV at ff: 2.01 to 2.14 V at tt and ff, 1.86 to 1.90 V at ss. Junctions to the substrate see up to 3.9 V, as in any bootstrapped switch, within the kit's 11.7 V breakdown; `junction_v` prints them apart. The row switch_stress stays on the pending list.
 
 ## Convergence
 
-Each bench was run at tt beside a run with half the reltol (5e-6) and half the time step (tools/converge.sh does the same for any bench).
+Each bench was run at tt beside a run with half its reltol and half its time step (tools/converge.sh does the same for any bench). The figures below are from development runs made with device bypass on, before it was found to break the operating point at ff, -40 C; without bypass the trim bench at 3e-5 gave 0.8156 and 1.4987 ps for step_min and step_max, within a tenth of their margins of the fine run.
 
-| Bench | Figure | Normal | Fine | Margin |
-|---|---|---|---|---|
-| trim, 27 C | step_min_ps | 0.8673 | 0.867 | 0.27 |
-| trim, 27 C | range_above_ps | 29.806 | 29.817 | 9.8 |
-| trim, 27 C | range_below_ps | 39.057 | 39.031 | 19 |
-| trim, 27 C | step_max_ps (first step) | 2.093 | 2.063 | missed |
-| skew, no mismatch | untrimmed_ps | 0.586 | 0.598 | |
-| hd3, 27 C | hd3_dbc | -76.71 | -76.61 | 16.7 |
+| Bench | Tolerance | Figure | Normal | Fine | Tenth of margin |
+|---|---|---|---|---|---|
+| trim, 27 C | 3e-5 | step_min_ps | 0.8344 | 0.8342 | 0.023 |
+| trim, 27 C | 3e-5 | step_max_ps | 1.5293 | 1.4934 | 0.047 |
+| trim, 27 C | 3e-5 | range_above_ps | 29.842 | 29.845 | 0.98 |
+| trim, 27 C | 3e-5 | range_below_ps | 41.257 | 41.225 | 2.1 |
+| skew, seeds 1 to 3 | 1e-4 | untrimmed_ps | 0.019, 0.113, 1.504 | -0.120, 0.033, 1.546 | 0.3 |
+| hd3, 27 C | 1e-4 | hd3_dbc | -76.83 | -75.87 | 1.6 |
+| hd3, 27 C | 1e-4 | held_to_fire_ps | 777.68 | 777.56 | 18 |
+| frontend | 1e-4 | shift_error_ps | 0.111, 0.033 | 0.204, 0.218 (5e-5) | 0.18 |
+| frontend | 3e-5 | shift_error_ps | 0.212, 0.220 | not run (1.5e-5) | 0.18 |
+| offset, 30 seeds | 3e-5 | offset sigma, mV | 3.232 | 3.241 | 0.18 |
 
-Every figure moved by less than a tenth of its margin except step_max, whose miss is the bench's first step. The fine frontend run stopped at the 40-minute limit that the bench had then, while CI shared the machine, so the frontend has not passed this check yet and it stays on the pending list. The time limit is now 90 minutes.
+The frontend failed the check at 1e-4 (0.185 ps against 0.18 ps) and runs at 3e-5, which agreed with the 5e-5 run within 0.01 ps; its own check at 1.5e-5 has not been run, and stands in the pending list.
+
+## Corners where the ranges cross
+
+`make crossed` runs each block bench at slow transistors with low resistors and capacitors, hot, 1.62 V (slow_hot), and at fast transistors with high resistors and capacitors, cold, 1.98 V (fast_cold). From the run of this change:
+
+| Block, figure | slow_hot | fast_cold |
+|---|---|---|
+| clock path, delay at codes 63, 32, 0 (ps) | 256, 282, 319 | 276, 310, 357 |
+| clock path, vcs1 time constant (ns) | 0.85 to 0.96 | 0.73 to 0.81 |
+| clock path, vcs1 ripple (mV) | 111 to 130 | 127 to 162 |
+| nonoverlap, gap (ps) | 255 | 139 |
+| bootstrap_switch, Ron flatness, HD3 | 6.8%, -89.9 dBc | 2.2%, -102.7 dBc |
+| bootstrap_switch, largest gate voltage | 1.80 V | 2.23 V |
+| sign_comparator, fire and decision (ns) | 0.88, 1.51 | 0.90, 1.38 |
+
+Every block works at both crossings. The switch's overstress is worst at fast_cold (2.23 V), which the switch_stress row already lists. The trim range at fast_cold, 47 ps below and 34 ps above mid code, puts the first step near 1.8 ps, inside the 2.0 ps limit; the trim bench itself was not run at the crossings.
+
+## CPU time
+
+- ngspice's `rusage` reports analysis time as wall time on this build; each deck prints its own CPU seconds with `shell ps -o cputimes=... -p $$`, and cpu_report sums them.
+- Parsing the netlist takes 13 s of each run before any analysis, most of it the 327 devices of dtbg, so benches with many short runs pay it each time.
+- A run shares the machine: the same 60 ns deck took 17.6 s of load time alone and 33 s beside three other runs, and CI's figures include that.
