@@ -5,7 +5,7 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all setup frontend blocks crossed sensitivity test unit signoff pending converge dtbg plots clean
+.PHONY: all setup frontend blocks crossed sensitivity test unit signoff pending converge dtbg layout merged layout-plot plots clean
 
 all: test
 
@@ -66,15 +66,16 @@ test: setup
 	$(MAKE) --no-print-directory unit && \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "total wall time: $$(( ($$(date +%s) - start) / 60 )) min"; \
+	echo "total CPU time of every process of the run (user, system): $$(times | tail -1)"; \
 	exit $$status
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup merged
 	@status=0; \
 	for config in $(RUNS); do \
-	  signoff run $$config || status=1; \
+	  bash -c 'signoff run "$$1"; s=$$?; echo "CPU time of signoff run $$1, every process (user, system): $$(times | tail -1)"; exit $$s' run $$config || status=1; \
 	done; \
 	$(PYTHON) tools/cpu_report.py $(RUNS) || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -93,6 +94,33 @@ plots: setup
 
 dtbg:
 	python3 tools/gen_dtbg.py spice/dtbg.spice
+
+# trim core layout in Magic, one GDS per drawn cell in build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/trimcore.tcl < /dev/null
+
+# The trim core's extracted netlists with parallel fingers and copies merged,
+# which the configurations simulate in place of Magic's flat netlist. Magic's
+# own comes from a configuration without the extracted key, because signoff
+# extract hands back the given netlist where there is one.
+TRIMCORE_CELLS := dtbg dtsec nonoverlap
+merged: setup layout
+	mkdir -p build/merged
+	{ echo 'include = "signoff/trimcore.limits.toml"'; \
+	  echo '[library]'; \
+	  echo 'cells = [$(foreach cell,$(TRIMCORE_CELLS),"$(cell)",)]'; \
+	  echo 'layout = "build/layout/{cell}.gds"'; \
+	  echo 'schematic = "spice/{cell}.spice"'; \
+	  echo 'parasitics = "c"'; } > build/merged/extract.toml
+	@signoff extract build/merged/extract.toml || exit 1; \
+	for cell in $(TRIMCORE_CELLS); do \
+	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done; \
+	echo "CPU time of the trim core's extraction and merge (user, system): $$(times | tail -1)"
+
+# picture of the drawn trim core
+layout-plot: layout
+	klayout -zz -r tools/plot_layout.py -rd gds=build/layout -rd out=doc/plots/trimcore_layout.png
 
 clean:
 	rm -rf build

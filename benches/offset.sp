@@ -6,8 +6,9 @@ offset bench: sign decision offset of one channel, one mismatch sample
 .param track = 4.8n
 .param edge = {50p/0.6}
 .param vcm = 0.8
-* first search step; the search covers twice this either side of zero
-.param step0 = 6m
+* first search step; the search covers twice this either side of zero, almost five
+* sigma of the budget
+.param step0 = 12m
 * update windows, each ending before the next track phase
 .param first_update = 19.5n
 .param ramp = 50p
@@ -25,7 +26,7 @@ Cwphi phi 0 20f
 * Successive approximation on the input. From the second decision on, the differential
 * input moves against each decision by a step that halves every cycle. The step node
 * integrates a current that the sign output steers, so one transient brackets the offset
-* within step0/32.
+* within step0/64.
 Cstep step 0 1p
 Rstep step 0 1T
 Bstep 0 step I = 1p*v(rate)*(v(sign) > {vdd/2} ? -1 : 1)
@@ -41,7 +42,9 @@ Vrate rate 0 pwl(0 0
 + {first_update+4*period} 0 {first_update+4*period+ramp} {step0/16/(width-ramp)}
 + {first_update+4*period+width-ramp} {step0/16/(width-ramp)} {first_update+4*period+width} 0
 + {first_update+5*period} 0 {first_update+5*period+ramp} {step0/32/(width-ramp)}
-+ {first_update+5*period+width-ramp} {step0/32/(width-ramp)} {first_update+5*period+width} 0)
++ {first_update+5*period+width-ramp} {step0/32/(width-ramp)} {first_update+5*period+width} 0
++ {first_update+6*period} 0 {first_update+6*period+ramp} {step0/64/(width-ramp)}
++ {first_update+6*period+width-ramp} {step0/64/(width-ramp)} {first_update+6*period+width} 0)
 
 * input through 50 ohm per side
 Binp inp_source 0 V = {vcm} + v(step)/2
@@ -67,7 +70,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(phi) v(sign) v(step) v(holdp) v(holdn) v(xchannel.xcompare.clkc)
-tran 1n 79.5n
+tran 1n 89.5n
 wrdata offset.txt v(phi) v(sign) v(step) v(holdp) v(holdn) v(xchannel.xcompare.clkc)
 shell ps -o cputimes=ngspice_cpu_seconds -p $$
 .endc

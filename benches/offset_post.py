@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure import edges, post, waves  # noqa: E402
 
 WARMUP = 1
-DECISIONS = 7
+DECISIONS = 8
 READ_AFTER = 3e-9
 READ_BEFORE_FIRE = 100e-12
 RESOLUTION = 0.2e-3

@@ -14,7 +14,7 @@ spec.loader.exec_module(offset_post)
 VDD = 1.8
 PERIOD = 10e-9
 FIRST = 6e-9
-STEP0 = 6e-3
+STEP0 = 12e-3
 CYCLES = offset_post.WARMUP + offset_post.DECISIONS
 
 
@@ -62,12 +62,12 @@ def figures(capsys, folder):
     return {name: float(value) for name, value in printed.items()}
 
 
-@pytest.mark.parametrize("offset", [-2.3e-3, 7.05e-3])
+@pytest.mark.parametrize("offset", [-2.3e-3, 7.05e-3, -19.4e-3])
 def test_known_offset_and_its_sign(tmp_path, capsys, offset):
     write(tmp_path, record(*search(offset)))
     found = figures(capsys, tmp_path)
-    assert found["offset_bracket_mv"] == pytest.approx(STEP0 / 32 * 1e3, abs=1e-9)
-    assert abs(found["offset_mv"] - offset * 1e3) <= STEP0 / 64 * 1e3 + 1e-9
+    assert found["offset_bracket_mv"] == pytest.approx(STEP0 / 64 * 1e3, abs=1e-9)
+    assert abs(found["offset_mv"] - offset * 1e3) <= STEP0 / 128 * 1e3 + 1e-9
     assert found["comparator_offset_mv"] == pytest.approx(found["offset_mv"] + 0.5, abs=2e-4)
 
 
