@@ -66,7 +66,7 @@ test: setup
 	$(MAKE) --no-print-directory unit && \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "total wall time: $$(( ($$(date +%s) - start) / 60 )) min"; \
-	echo "total CPU time of every process of the run (user, system): $$(times | tail -1)"; \
+	echo "total CPU time of the run, this shell then every process it waited for (user, system):"; times; \
 	exit $$status
 
 unit: setup
@@ -75,7 +75,7 @@ unit: setup
 signoff: setup merged
 	@status=0; \
 	for config in $(RUNS); do \
-	  bash -c 'signoff run "$$1"; s=$$?; echo "CPU time of signoff run $$1, every process (user, system): $$(times | tail -1)"; exit $$s' run $$config || status=1; \
+	  bash -c 'signoff run "$$1"; s=$$?; echo "CPU time of signoff run $$1, this shell then every process it waited for (user, system):"; times; exit $$s' run $$config || status=1; \
 	done; \
 	$(PYTHON) tools/cpu_report.py $(RUNS) || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -97,7 +97,8 @@ dtbg:
 
 # trim core layout in Magic, one GDS per drawn cell in build/layout
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/trimcore.tcl < /dev/null
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/trimcore.tcl < /dev/null && \
+	echo "CPU time of the trim core's drawing, this shell then every process it waited for (user, system):" && times
 
 # The trim core's extracted netlists with parallel fingers and copies merged,
 # which the configurations simulate in place of Magic's flat netlist. Magic's
@@ -116,7 +117,7 @@ merged: setup layout
 	for cell in $(TRIMCORE_CELLS); do \
 	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done; \
-	echo "CPU time of the trim core's extraction and merge (user, system): $$(times | tail -1)"
+	echo "CPU time of the trim core's extraction and merge, this shell then every process it waited for (user, system):"; times
 
 # picture of the drawn trim core
 layout-plot: layout

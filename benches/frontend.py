@@ -24,14 +24,11 @@ SEARCH = 3
 INJECT = 10e-12
 GRID_DEG = 9.0
 TARGET_DEG = 4.5
-# Tolerances from the convergence check: the normal run (reltol 3e-5, 100 ps step,
-# charge tolerance 1e-13 C) against the fine one (1.5e-5, 50 ps, the default 1e-14 C).
-# The charge tolerance moves absolute edge times by up to 1 ps, which the skew and trim
-# benches cannot take, but the shift here is a difference of two runs at one tolerance.
+# Tolerances from the convergence check: the normal run (reltol 3e-5, 100 ps step)
+# against the fine one (1.5e-5, 50 ps).
 FINE = os.environ.get("ABBTRIM_FINE") == "1"
 RELTOL = 1.5e-5 if FINE else 3e-5
 TIME_STEP = 50e-12 if FINE else 100e-12
-CHGTOL = 1e-14 if FINE else 1e-13
 
 PROBES = {
     "phi0": "v(phi0)",
@@ -95,7 +92,7 @@ Csign0 sign0 0 5f
 Csign1 sign1 0 5f
 {injection}
 
-.option noinit klu reltol={RELTOL} chgtol={CHGTOL}
+.option noinit klu reltol={RELTOL}
 .tran {TIME_STEP} {stop}
 .control
 set num_threads=1

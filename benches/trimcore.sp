@@ -70,5 +70,6 @@ let step_ps = (mid - next)*1e12
 let settling_ps = (mid - before)*1e12
 let mid_skew_ps = (mid - 5e-9)*1e12
 print step_ps settling_ps mid_skew_ps
+shell ps -o cputimes=ngspice_cpu_seconds -p $$
 .endc
 .end

@@ -66,12 +66,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Trim bench at tt: an up-step from a unit parked at 0.73 V dumped charge into the degeneration node, and the first step read 2.06 ps where 1.31 ps was settled.
      - serious
      - Complementary steering into vcs1 or a park node (R24). The bench reads each code one period after its step, against channel 0's sample before it.
-     - Each step one period after it was taken agrees with separate static runs at codes 0 to 1, 32 to 33 (tt), 0 to 1 (ff) and 62 to 63 (ss) within 0.02 ps; recorded in the design notes.
+     - Each step one period after it was taken agrees with separate static runs within 0.02 ps at codes 0 to 3 and 31 to 33 (tt), 0 to 1 (ff) and 62 to 63 (ss); development runs recorded in the design notes.
    * - R12
      - Clock feedthrough on vcs0 and vcs1: about 60 mV of ripple, cancelled only by the symmetry of the two nodes, so 1 fF of uneven coupling would give about 4 ps.
      - serious once drawn
      - No decoupling capacitor; vcs now carries about 1.3 pF of tail gates, so the same coupling moves the skew by about 1 ps. The layout draws vcs0 and vcs1 as a symmetric shielded pair.
-     - The clock-path block bench prints ``ripple1_mv`` at every corner (``make blocks``). Not covered yet: the extracted core's skew beside the schematic's, because the core is not drawn.
+     - The clock-path block bench prints ``ripple1_mv`` at every corner (``make blocks``). The ``trimcore`` bench prints ``mid_skew_ps`` at code 32 without mismatch: -0.042 ps on the drawn and extracted core against -0.055 ps on the schematic at tt (development runs).
    * - R13
      - The step followed gm R / (1 + gm R) and so the resistor corner: 0.58 ps at the slow crossing and about 2 ps at the fast one (estimates).
      - serious
@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R18
      - CI's CPU time did not fit a two-core machine.
      - serious
-     - KLU on every deck; tolerances from each bench's convergence check; each deck prints its own CPU time. Device bypass was tried and left off, because it gave a false operating point at ff, -40 C.
+     - KLU on every deck; tolerances from each bench's convergence check; each deck prints its own CPU time. Device bypass was tried and left off, because it gave a false operating point at ff, -40 C. A ten times larger charge tolerance halved the frontend's CPU time but failed on the extracted core, and was refused. CI stays over the plan's 200 CPU-minutes, which the pending list states.
      - CI prints each bench's CPU time and the total; the figures are in the README.
    * - R19
      - The bottom-plate ground switch saw 2.12 V at ff.
@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R23
      - The extracted core holds one device per drawn finger or copy, so the trim bench on it could cost several times the schematic's.
      - serious
-     - Not covered yet: the core is not drawn. The plan is a merge of parallel devices in the simulated netlist.
-     - The trim bench's CPU time on the extracted core, once drawn.
+     - The unit sources are drawn as one common-centroid array of 9 x 32 two-unit cells; tools/merge_parallel.py merges the extracted fingers and copies that share all terminals into one device with m, so dtbg simulates 330 devices in place of Magic's 1047.
+     - tests/test_merge_parallel.py; CI's CPU table on the extracted core (the trim bench at tt took 681 CPU-seconds against 591 on the schematic, in development runs).
    * - R24
      - A PMOS park device gated by the bit held each unit a threshold above the node it dumped into.
      - serious

@@ -67,7 +67,7 @@ The attempts are numbered on from the four of the first cut (6.91, 8.74, 6.70 an
 
 ## Trim bench
 
-**Steps read one period after the step.** The bench steps the word half a nanosecond after channel 1 samples and reads the next sample. Against separate runs held at the new code from the operating point, the step read one period after it agrees within 0.003 ps (tt, 32 to 33), 0.002 ps (tt, 0 to 1), 0.002 ps (ff, 0 to 1) and 0.02 ps (ss, 62 to 63), the last set by the switch start-up still drifting at 63 ns.
+**Steps read one period after the step.** The bench steps the word half a nanosecond after channel 1 samples and reads the next sample. In development runs on the schematic clock path at reltol 1e-5, against separate runs held at the old and the new code from the operating point, the step read one period after it agrees within 0.002 ps (tt, 0 to 1), 0.007 ps (tt, 1 to 2), 0.001 ps (tt, 2 to 3), 0.001 ps (tt, 31 to 32), 0.003 ps (tt, 32 to 33), 0.002 ps (ff, 0 to 1) and 0.02 ps (ss, 62 to 63), the last set by the switch start-up still drifting at 63 ns.
 
 **Edge crossings between simulator points.** A straight line between two accepted points cuts the bend of a fast edge, and the steps scattered by 0.026 ps rms between runs at 3e-5 and 1.5e-5, which made step_max move by 0.053 ps against a tenth of its margin of 0.047 ps. The half-swing crossing now lies on the cubic through the four points around it; the same two runs then differ by 0.036 ps in step_max and 0.0002 ps in step_min.
 
@@ -148,13 +148,27 @@ Each bench was run at tt beside a run with half its reltol and half its time ste
 | hd3, 27 C | 1e-4 | held_to_fire_ps | 777.68 | 777.56 | 18 |
 | frontend | 1e-4 | shift_error_ps | 0.111, 0.033 | 0.204, 0.218 (5e-5) | 0.18 |
 | frontend, bypass on | 3e-5 | shift_error_ps | 0.212, 0.220 | 0.196, 0.200 (1.5e-5) | 0.18 |
-| frontend | 3e-5, chgtol 1e-13 | shift_error_ps | 0.176, 0.104 | 0.196, 0.200 (1.5e-5) | 0.18 |
-| frontend | 3e-5, chgtol 1e-13 | injected_ps | 10.093, 10.049 | 10.082, 10.081 (1.5e-5) | 0.092 |
 | offset, 30 seeds | 3e-5 | offset sigma, mV | 3.232 | 3.241 | 0.18 |
 
-The frontend failed the check at 1e-4 (0.185 ps against 0.18 ps) and runs at 3e-5. Its fine run (reltol 1.5e-5, 50 ps step, the default charge tolerance of 1e-14 C, no bypass) was made at tt on the schematic. The frontend now also runs at a charge tolerance of 1e-13 C, which halves its CPU time (21.8 against 38.3 CPU-minutes at tt, development runs); against the fine run its shift errors moved by 0.02 and 0.10 ps and its injected shifts by 0.01 and 0.03 ps, inside a tenth of their margins, because the shift is a difference of runs at one tolerance.
+The frontend failed the check at 1e-4 (0.185 ps against 0.18 ps) and runs at 3e-5. Its fine run (reltol 1.5e-5, 50 ps step, no bypass) was made at tt on the schematic and moved the shift errors by 0.02 ps from the run at 3e-5 with bypass on.
 
-**Charge tolerance, tried and refused for the other benches.** The same 1e-13 C moved single seeds of the skew bench by up to 1.06 ps and turned the trim bench's smallest step at tt negative (-0.33 ps, 3.69 ps largest), because those read absolute edge times; 3e-14 C and a truncation factor of 14 (trtol) still moved skew seeds by 0.3 to 0.35 ps. They keep the default 1e-14 C.
+**Charge tolerance, tried and refused.** A charge tolerance of 1e-13 C (ten times the default) halved the frontend's CPU time (21.8 against 38.3 CPU-minutes at tt, development runs) and passed its check at tt on the schematic: shift errors 0.176 and 0.104 ps against 0.196 and 0.200 ps. On the extracted core, whose wiring adds many small node capacitances, the same setting in the CI run of the layout change gave injected shifts of 9.45 to 10.35 ps and shift errors up to 1.41 ps (ss), where the default gives 9.96 and 10.08 ps and 0.08 and 0.10 ps at ss (development run, extracted). It also moved single skew seeds by up to 1.06 ps and made the trim bench's smallest step at tt negative (-0.33 ps), because those read absolute edge times; 3e-14 C and a truncation factor of 14 (trtol) still moved skew seeds by 0.3 to 0.35 ps. Every bench keeps the default 1e-14 C.
+
+## Trim core layout (dtbg, dtsec, nonoverlap)
+
+layout/trimcore.tcl draws the three cells from the kit's device generators; `make layout` writes their GDS and `make merged` extracts them with capacitance.
+
+**Extracted netlist one device per finger.** Magic's netlist of dtbg held 1047 devices against 327 in the schematic, and the trim bench on it would have overrun its CPU line. tools/merge_parallel.py merges devices with the same model, terminals and sizes into one with m, which leaves 330; the benches simulate that netlist.
+
+**The extracted key hides Magic's netlist.** `signoff extract` hands back the given netlist of a cell that has one, so `make merged` extracts from a configuration of its own without the key.
+
+**Resistor implant lost.** A device cell shared with a top cell written earlier came out of the second GDS without its resistor implant, which the res_high_po devices need. Each top cell now generates its own device cells.
+
+**Tap and n-well.** Where an n-well ends with a supply rail it must still enclose the rail's contacted tap, so the tap stops 0.18 um short of each end of the rail.
+
+**Dummies in the comparison.** A dummy unit drops out of the LVS comparison only when its gate is on vdd as well as its other terminals, so the units' gate strips leave the dummies out.
+
+**What the wiring moves.** On the drawn core the step at mid code is 1.183 ps against 1.102 ps on the schematic (trimcore bench, tt), and the largest step at tt is 1.767 ps against 1.529 ps (trim bench), most of it the wiring on the starved nodes (188 fF of wiring in dtsec). At ss, -40 C the extracted largest step is 1.92 ps, 4% inside the 2.0 ps limit (development run); the CI run prints it at every point.
 
 ## Corners where the ranges cross
 
@@ -177,3 +191,10 @@ Every block works at both crossings. The switch's overstress is worst at fast_co
 - ngspice's `rusage` reports analysis time as wall time on this build; each deck prints its own CPU seconds with `shell ps -o cputimes=... -p $$`, and cpu_report sums them.
 - Parsing the netlist takes 13 s of each run before any analysis, most of it the 327 devices of dtbg, so benches with many short runs pay it each time.
 - A run shares the machine: the same 60 ns deck took 17.6 s of load time alone and 33 s beside three other runs, and CI's figures include that.
+- Measured again on a 120 ns frontend deck of the schematic: 87.7 CPU-seconds alone, 88 to 93 with four copies side by side and 102 to 114 with eight, so CI's eight parallel runs add about 20%.
+- Where the time goes (ngspice `rusage all`, 40 ns of the whole front end at tt): 3240 equations, 3.6 Newton iterations per time point, a quarter of the time points rejected, and three quarters of the analysis time in loading the device equations. The points crowd into the 1.7 ns after each clock crossing, where one channel samples, the other starts tracking and the comparator fires; elsewhere the 45 MHz tone sets about 10 points a nanosecond.
+- The plan's CPU table is missed. Three attempts at the simulator's settings, each checked against a fine run:
+  1. Device bypass: 13% less on a frontend deck, and hd3 16.2 and skew 14.4 CPU-minutes in the CI run with it against 30.8 and 21.2 in the CI run of the layout change without it; skew seeds within 0.015 ps. Refused, because it gave a false operating point at ff, -40 C (see Convergence).
+  2. A charge tolerance of 1e-13 C: half the frontend's time and 63% less on a trim point; refused, because on the extracted core the frontend's shift error reached 1.41 ps and the trim and skew benches broke (see Convergence).
+  3. A truncation factor of 14 (trtol) or a charge tolerance of 3e-14 C: 13 to 20% less; refused, because single skew seeds moved by 0.3 to 0.35 ps, the whole of a tenth of that bench's margin.
+- What is left would change the benches rather than the simulator: fewer cycles than the specification's 100 in the frontend, or a clock path without its real loads in the trim bench. Neither is taken.
