@@ -12,7 +12,7 @@ namespace eval layout {
 
     variable generated {}
     variable side 1
-    namespace export rect wire via1 via1_tall via2 via3 via23 up stack device rail pin pitch columns fingers gate_bar
+    namespace export rect wire via1 via1_tall via2 via3 via23 up stack device rail pin pitch columns fingers column_straps gate_bar
 }
 
 # Coordinates are in um. Inside a half-cell procedure, layout::side is +1
@@ -120,6 +120,18 @@ proc layout::fingers {l nf} {
         lappend offsets [expr {($k + 0.5 - $nf / 2.0) * $pitch}]
     }
     return $offsets
+}
+
+# Diffusion columns of a multi-finger device onto their metal2 straps: every
+# even column to the net named even, odd column j to the owner of finger pair j/2
+proc layout::column_straps {columns owner straps even} {
+    for {set j 0} {$j < [llength $columns]} {incr j} {
+        set net [expr {$j % 2 == 0 ? $even : [lindex $owner [expr {$j / 2}]]}]
+        via1 [lindex $columns $j] [dict get $straps $net]
+    }
+    dict for {net y} $straps {
+        wire m2 0.4 [lindex $columns 0] $y [lindex $columns end] $y
+    }
 }
 
 # Poly bar that joins every finger beyond one edge of the diffusion (dir +1
@@ -500,14 +512,7 @@ proc dtsec::pair {} {
     set straps [dict create A [expr {$y + 1.6}] B $y tail [expr {$y - 1.6}]]
 
     # drains on their straps, every even column on the tail
-    for {set j 0} {$j <= 16} {incr j} {
-        set net [expr {$j % 2 == 0 ? "tail" : [lindex $owner [expr {$j / 2}]]}]
-        via1 [lindex $columns $j] [dict get $straps $net]
-    }
-    foreach net {A B tail} {
-        wire m2 0.4 [lindex $columns 0] [dict get $straps $net] \
-            [lindex $columns end] [dict get $straps $net]
-    }
+    column_straps $columns $owner $straps tail
 
     # gates: finger k shares its drain column with k+1 (k even) or k (k odd),
     # and has its contact below (k even) or above (k odd)
@@ -563,14 +568,7 @@ proc dtsec::mirror {} {
     set fingers [fingers $l 12]
     set owner {D S D D S D}
     set straps [dict create D [expr {$y - 2.0}] S $y vdd [expr {$y + 2.0}]]
-    for {set j 0} {$j <= 12} {incr j} {
-        set net [expr {$j % 2 == 0 ? "vdd" : [lindex $owner [expr {$j / 2}]]}]
-        via1 [lindex $columns $j] [dict get $straps $net]
-    }
-    foreach net {D S vdd} {
-        wire m2 0.4 [lindex $columns 0] [dict get $straps $net] \
-            [lindex $columns end] [dict get $straps $net]
-    }
+    column_straps $columns $owner $straps vdd
 
     set edge [expr {$y - $w / 2.0}]
     set gate_y [expr {$edge - $::layout::pad_p}]

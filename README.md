@@ -15,15 +15,15 @@ The technique follows the thesis "Mixed-signal clock-skew calibration in time-in
 
 | Block | File | What it does |
 |---|---|---|
-| `dtbg` | spice/dtbg.spice | Bias generator. A PMOS mirror from `ibias` feeds two diode-connected replicas of the converter tail through res_high_po degeneration. The trim side carries a base source plus the 63 steered unit sources, the mid side the base plus 32 units. |
-| `dtsec` | spice/dtsec.spice | Current-starved differential-to-single-ended clock converter. The starved node's fall, driven by the degenerated tail, is the sampling edge. |
+| `dtbg` | spice/dtbg.spice | Bias generator. A PMOS mirror from `ibias` feeds two replicas of the converter tail, each a tail unit with its res_high_po resistor. The trim side carries a base source plus the 63 unit sources, each steered by a complementary pair of PMOS switches into vcs1 or into a park node near the same potential; the mid side carries the base plus 32 units. |
+| `dtsec` | spice/dtsec.spice | Current-starved differential-to-single-ended clock converter with a degenerated tail at three times its dtbg branch. The starved node's fall is the sampling edge, and a balanced first stage trips on its straight part. |
 | `nonoverlap` | spice/nonoverlap.spice | Holds each channel's switch off until the other has opened. The sampling edge passes one gate whose side input is static. |
 | `bootstrap_switch` | spice/bootstrap_switch.spice | Bootstrapped NMOS sampling switch. |
 | `sign_comparator` | spice/sign_comparator.spice | StrongARM comparator and SR latch, clocked by its channel's switch drive, delayed and inverted. |
 | `channel` | spice/channel.spice | Two switches, two 1 pF cap_mim_m3_1 hold capacitors and one comparator. |
 | `abbtrim` | spice/abbtrim.spice | The front end, with estimated wire loads on the nets between blocks. |
 
-The detector logic and the real-number model of the calibration loop are not built yet, and the trim core has no layout yet. signoff/pending lists every part and row that is still open.
+The trim core (`dtbg`, `dtsec` and `nonoverlap`, each a cell of its own) is drawn in Magic by layout/trimcore.tcl, and the benches simulate its extracted netlist; the two converters are not yet drawn together as one mirrored pair. The detector logic and the real-number model of the calibration loop are not built yet. signoff/pending lists every part and row that is still open.
 
 The detector, `skew_detector`, will hold the word in three cases besides normal tracking, because the sign detector has blind spots. A rate guard holds it when the threshold is reached faster than any skew inside the range can cause (a tone coherent with the clock on a short raster). It restores the starting word and holds when several steps in one direction do not reduce the accumulation rate (coherent tones on long rasters, such as 5.1 MHz, which is 51/2000 of 200 MS/s). And it restores the earlier word and holds when threshold crossings come faster while the word moves the way they command, which is how comparator offsets that reverse the update show up (a 1 MHz tone at 0.16 V peak with offsets of +5 and -5 mV).
 
@@ -42,32 +42,52 @@ The detector, `skew_detector`, will hold the word in three cases besides normal 
 
 ## Results
 
-Every figure below comes from the schematic netlists (with junction areas and estimated wire loads), from the CI run on a clean clone of the commit that added the non-overlap rows (`make test`, 20 December 2026). None comes from an extracted layout or from the model, which do not exist yet. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
+Every figure below comes from the CI run on a clean clone of commit f166f31 (`make test`, 20 December 2026), which ended SIGNOFF OPEN for abbtrim (every miss on the pending list) and SIGNOFF PASS for trimcore. The source column says which netlist made the figure: "extracted" is the drawn trim core with its wiring capacitance (merged by tools/merge_parallel.py) together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. signoff labels every abbtrim row "on the schematic" because the switches and comparators have no layout. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
 
-| Row | Limit | tt, 27 C | Worst, where | Status |
-|---|---|---|---|---|
-| Trim step, smallest (trim_step_min) | at least 0.6 ps | 0.867 ps | 0.727 ps, ss 125 C | met on the schematic; extracted not drawn |
-| Trim step, largest (trim_step_max) | at most 2.0 ps | 2.093 ps | 2.328 ps, tt -40 C | missed: the bench's first step reads high (static runs give 1.44 ps); pending |
-| Trim range above mid code (trim_range_above) | at least 20 ps | 29.81 ps | 25.64 ps, ss 125 C | met on the schematic; extracted not drawn |
-| Trim range below mid code (trim_range_below) | at least 20 ps | 39.06 ps | 33.86 ps, ff 125 C | met on the schematic; extracted not drawn |
-| Untrimmed skew sigma, 30 seeds (untrimmed_skew_sigma) | at most 5 ps | 6.91 ps | (tt only) | missed; pending with four recorded attempts |
-| Switch HD3 (switch_hd3) | at most -60 dBc | -76.71 dBc | -74.61 dBc, ss 125 C | met |
-| Shift error, tt (frontend_shift_tt) | at most 2 ps | 0.147 ps | (tt only) | met |
-| Injected shift, tt (frontend_injected_tt) | 9 to 11 ps | 10.10, 10.11 ps | (tt only) | met |
-| Decision errors, tt (frontend_decisions_tt) | 0 | 0 | (tt only) | met |
-| Shift error (frontend_shift) | at most 2 ps | 0.147 ps | 0.172 ps, ff | met at every corner |
-| Injected shift (frontend_injected) | 9 to 11 ps | 10.10, 10.11 ps | 9.97 ps, ff | met at every corner |
-| Decision errors (frontend_decisions) | 0 | 0 | 0 | met at every corner |
-| Analog power (analog_power) | at most 5 mW | 1.05 mW | (tt only) | met |
-| Switch non-overlap, frontend (project row) | at least 100 ps | 168.5 ps | 138.6 ps, ff | met |
-| Switch non-overlap, all codes (project row) | at least 100 ps | 167.1 ps | 122.9 ps, ff -40 C | met |
-| Residual skew (residual_skew), stretch 0.5 ps | at most 1.0 ps | | | model not built; pending |
-| Interleaving spur at 90 MHz, stretch | at most -72 dBc | | | model not built |
-| Model trim step against extracted (model_step_agreement) | at most 15% | | | model and layout not built; pending |
-| Model update sign, convergence | 0 errors | | | model not built; pending |
-| Detector bench, reset test, flow rows | | | | logic not built; pending |
+| Row | Limit | tt, 27 C | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| Trim step, smallest (trim_step_min) | at least 0.6 ps | 0.824 ps | 0.689 ps, ss 125 C | extracted | met |
+| Trim step, largest (trim_step_max) | at most 2.0 ps | 1.767 ps | 1.921 ps, ss -40 C | extracted | met |
+| Trim range above mid code (trim_range_above) | at least 20 ps | 31.89 ps | 27.73 ps, ss 125 C | extracted | met |
+| Trim range below mid code (trim_range_below) | at least 20 ps | 44.58 ps | 40.93 ps, ss 125 C | extracted | met |
+| Untrimmed skew sigma, 30 seeds (untrimmed_skew_sigma) | at most 5 ps | 1.72 ps | (tt only) | schematic | met |
+| Switch HD3 (switch_hd3) | at most -60 dBc | -77.02 dBc | -74.09 dBc, ss 125 C | extracted | met |
+| Shift error, tt (frontend_shift_tt) | at most 2 ps | 0.187 ps | (tt only) | extracted | met |
+| Injected shift, tt (frontend_injected_tt) | 9 to 11 ps | 10.08, 10.08 ps | (tt only) | extracted | met |
+| Decision errors, tt (frontend_decisions_tt) | 0 | 0 | (tt only) | extracted | met |
+| Shift error (frontend_shift) | at most 2 ps | 0.187 ps | 0.238 ps, ff | extracted | met at every corner |
+| Injected shift (frontend_injected) | 9 to 11 ps | 10.08, 10.08 ps | 10.08 ps, ss | extracted | met at every corner |
+| Decision errors (frontend_decisions) | 0 | 0 | 0 | extracted | met at every corner |
+| Analog power (analog_power) | at most 5 mW | 3.38 mW | (tt only) | extracted | met |
+| Switch non-overlap, frontend (project row) | at least 100 ps | 208.0 ps | 190.3 ps, ff | extracted | met |
+| Switch non-overlap, all codes (project row) | at least 100 ps | 195.5 ps | 143.3 ps, ff -40 C | extracted | met |
+| Sample to comparator firing, hd3 (project row) | at least 600 ps | 776.4 ps | 646.6 ps, ff -40 C | extracted | met |
+| Sample to comparator firing, frontend (project row) | at least 600 ps | 775.2 ps | 706.0 ps, ff | extracted | met |
+| Switch device stress (project row) | at most 1.98 V | 2.046 V | 2.139 V, ff -40 C | extracted | missed at six of nine points; pending |
+| Channel offset sigma, 30 seeds (project row) | at most 5 mV | 3.23 mV | (tt only) | schematic | met |
+| Trim core step at mid code (trimcore_step, project row) | 0.6 to 2.0 ps | 1.183 ps | 1.294 ps, ss | extracted | met |
+| Trim core DRC, LVS and capacitance extraction | clean | | | layout | DRC clean in the kit's KLayout deck and Magic's rules (antenna and density rules not run), LVS matched, capacitance extracted |
+| Residual skew (residual_skew), stretch 0.5 ps | at most 1.0 ps | | | | model not built; pending |
+| Interleaving spur at 90 MHz, stretch | at most -72 dBc | | | | model not built |
+| Model trim step against extracted (model_step_agreement) | at most 15% | | | | model not built; pending |
+| Model update sign, convergence | 0 errors | | | | model not built; pending |
+| Detector bench, reset test, flow rows | | | | | logic not built; pending |
 
-Other figures of the same run: at ss the frontend draws 0.81 mW and at ff 1.37 mW; the smallest held magnitude is 37.7 mV (at least 35 mV wanted) and the comparator fires 641 ps or more after its sampling edge. The frontend bench took 235 CPU-minutes over the three corners, the trim bench 111, hd3 46 and skew 24, and the whole run 58 minutes of wall time on 8 cores.
+Other figures of the same run: at ss the front end draws 2.75 mW and at ff 4.52 mW; the smallest held magnitude is 37.8 mV (at least 35 mV wanted). The trim core's skew at code 32 without mismatch is -0.042 ps drawn and extracted against -0.055 ps on the schematic (trimcore bench at tt, development runs). The planted faults are caught: a narrow comparator input pair fails channel_offset_sigma, and a via dropped from dtsec's layout fails LVS.
+
+The CPU time of each bench, as CI printed it, with up to eight runs sharing the machine's eight cores:
+
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| abbtrim frontend | 3 | 208.6 | 72.0 |
+| abbtrim hd3 | 9 | 22.0 | 2.7 |
+| abbtrim offset | 30 | 2.1 | 0.1 |
+| abbtrim skew | 30 | 16.1 | 0.6 |
+| abbtrim trim | 9 | 99.7 | 12.2 |
+| trimcore trimcore | 3 | 2.2 | 0.8 |
+| total | | 350.8 | |
+
+The whole run took 357 CPU-minutes (every process, user and system, as the shell's `times` printed it) and 49 minutes of wall time on eight cores. The frontend's long runs are three records of 106 periods of the whole front end at each corner, at the reltol of 3e-5 that its convergence check needs, and they take three fifths of it. The plan's 200 CPU-minutes are missed: on a machine with two cores this CI would take about three hours, over its 120-minute limit. The pending list states this with the three attempts made, which the design notes record.
 
 ## Using it
 
@@ -78,9 +98,23 @@ make frontend   # the whole front end at tt; prints its figures
 make test       # every test: measurement tests, then signoff run on each configuration
 ```
 
-`make test` is what CI runs, after its script installs the packages. It prints each bench's simulation time, the total wall time and signoff/pending. Other targets: `make converge` runs each bench at tt beside a run at half the reltol and time step, `make blocks` runs the block benches at tt, and `make dtbg` regenerates the dtbg netlist from its generator.
+`make test` is what CI runs, after its script installs the packages. It prints each bench's CPU time and the total, the total wall time and signoff/pending. Other targets:
 
-The project needs these tools on the machine: ngspice 45, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every bench against the specification's limits in signoff/abbtrim.limits.toml. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+| Target | What it does |
+|---|---|
+| `make converge` | each bench at tt beside a run at half its reltol and time step |
+| `make blocks` | the block benches in benches/blocks at tt, ss and ff (the clock-path bench prints the vcs ripple and time constant) |
+| `make crossed` | the block benches where the ranges cross: slow transistors with low resistors and capacitors, hot, 1.62 V, and fast ones with high resistors and capacitors, cold, 1.98 V |
+| `make sensitivity` | the skew's sensitivity to one device at a time at tt, weighted by the kit's mismatch (tools/sensitivity.py) |
+| `make dtbg` | regenerates the dtbg netlist from its generator |
+| `make layout` | draws the trim core in Magic (layout/trimcore.tcl) and writes one GDS a cell in build/layout |
+| `make merged` | extracts the drawn cells with capacitance and merges parallel devices into build/merged, which the benches simulate |
+| `make layout-plot` | the picture of the drawn trim core in doc/plots |
+| `make plots` | the datasheet plots from the last signoff run |
+
+The project needs these tools on the machine: ngspice 45, Magic and KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every bench against the specification's limits in signoff/abbtrim.limits.toml. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Each deck prints its own CPU time with `shell ps -o cputimes=...`, because ngspice's `rusage` reports analysis time as wall time on this build; tools/cpu_report.py adds them up.
 
 Python packages are pinned in requirements.txt. The sine fit comes from ADCToolbox (fit_sine_4param).
 

@@ -2,7 +2,7 @@
 
 Abbtrim is a two-channel time-interleaved track-and-hold front end in SKY130. The channels sample a shared differential input at 100 MS/s each, on opposite crossings of a 100 MHz clock, and channel 1's sampling instant is trimmed by a 63-unit thermometer word. Each channel has a sign comparator whose decisions feed the skew-calibration loop. The loop's logic is not part of this release.
 
-All figures are from schematic simulations in ngspice with the kit's models, junction areas and estimated wire loads, from the CI run named in the README. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Trim and HD3 figures are also taken at -40, 27 and 125 C at each corner.
+All figures are from ngspice simulations with the kit's models, from the CI run named in the README, unless a line names another run. The source column says which netlist: "extracted" is the drawn trim core (dtbg, the dtsec cell in both converters, nonoverlap) with its wiring capacitance, together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Trim and HD3 figures are also taken at -40, 27 and 125 C at each corner.
 
 ## Operating conditions
 
@@ -17,20 +17,26 @@ All figures are from schematic simulations in ngspice with the kit's models, jun
 
 ## Characteristics
 
-| Parameter | ss | tt | ff | Unit |
-|---|---|---|---|---|
-| Supply power | 0.81 | 1.05 | 1.37 | mW |
-| Trim step, smallest over codes and temperatures | 0.727 | 0.804 | 0.794 | ps |
-| Trim range above mid code, smallest | 25.6 | 27.6 | 27.3 | ps |
-| Trim range below mid code, smallest | 34.7 | 35.4 | 33.9 | ps |
-| HD3 at 45 MHz, 1 Vpp, worst temperature | -74.6 | -76.3 | -77.9 | dBc |
-| Switch non-overlap, smallest | 231 | 165 | 123 | ps |
-| Comparator firing after the sampling edge, smallest over temperatures | 695 | 654 | 586 | ps |
-| Untrimmed skew sigma, 30 seeds | | 6.91 | | ps |
+| Parameter | ss | tt | ff | Unit | Source |
+|---|---|---|---|---|---|
+| Supply power, 45 MHz input | 2.75 | 3.38 | 4.52 | mW | extracted |
+| Trim step, smallest over codes and temperatures | 0.689 | 0.807 | 0.896 | ps | extracted |
+| Trim step, largest over codes and temperatures | 1.921 | 1.790 | 1.836 | ps | extracted |
+| Trim range above mid code, smallest over temperatures | 27.73 | 30.57 | 32.65 | ps | extracted |
+| Trim range below mid code, smallest over temperatures | 40.93 | 43.32 | 45.78 | ps | extracted |
+| Trim step at mid code, trim core alone (ss -40 C, tt 27 C, ff 125 C) | 1.294 | 1.183 | 1.220 | ps | extracted |
+| HD3 at 45 MHz, 1 Vpp, worst temperature | -74.09 | -76.55 | -74.24 | dBc | extracted |
+| Switch non-overlap, smallest over codes and temperatures | 277.8 | 192.8 | 143.3 | ps | extracted |
+| Comparator firing after the sampling edge, smallest over temperatures | 764.2 | 721.2 | 646.6 | ps | extracted |
+| Largest voltage across a thin-oxide switch device, worst temperature | 1.891 | 2.053 | 2.139 | V | extracted |
+| Untrimmed skew sigma, 30 seeds | | 1.72 | | ps | schematic |
+| Channel offset sigma, 30 seeds | | 3.23 | | mV | schematic |
 
-A higher trim code moves channel 1's sampling instant earlier. The step from code 0 to 1 reads high in the stepping trim bench (up to 2.33 ps), a known fault of that bench: static runs give 1.44 ps there at tt.
+The ss column is at 1.62 V and the ff column at 1.98 V for every temperature. The trim core's step at mid code comes from the trimcore bench, which runs the drawn clock path alone at the locked corners of the drawn core.
 
-The untrimmed skew misses its 5 ps limit, so the calibration loop must absorb about 21 ps (three sigma) of the trim range of 25 ps or more in each direction.
+A higher trim code moves channel 1's sampling instant earlier. The step shrinks from the low codes to the high ones, because each unit is a smaller share of a larger tail current. Each code settles within one clock period of its step: the clock-path bench gives a small-signal time constant of 0.74 to 0.96 ns for vcs1 over the corners and the crossed corners (`make blocks`, `make crossed`).
+
+The untrimmed skew sigma is 1.72 ps, so at three sigma the calibration loop uses about a fifth of the smallest trim range (27.7 ps above mid code). The switch's thin-oxide devices see up to about 2.1 V for 20 to 40 ps at each sampling edge at tt and ff, above the 1.98 V supply; this stands open in signoff/pending.
 
 ## Curves
 
@@ -44,6 +50,10 @@ Held values of both channels for a 45 MHz tone placed 4.5 degrees from the zero 
 
 The plots are drawn by tools/plot_datasheet.py (`make plots`) from the signoff run folders.
 
+The drawn trim core (layout/trimcore.tcl, drawn by `make layout`, picture by `make layout-plot`): dtbg with its common-centroid unit array and its replica row (left), one dtsec, symmetric about its own axis with its tail units interleaved with their resistors and its input pair drawn ABBA (middle), and nonoverlap (right):
+
+![trim core layout](plots/trimcore_layout.png)
+
 ## Not in this release
 
-The skew detector logic, the real-number model of the calibration loop and the layout of the trim core are not built, and the trim figures above come from the schematic, not from an extracted layout. The sampling switch's bottom-plate ground device sees up to 2.12 V for a few tens of picoseconds at ff. The list of open items is kept in signoff/pending.
+The skew detector logic and the real-number model of the calibration loop are not built. The list of open items is kept in signoff/pending.

@@ -131,7 +131,7 @@ The attempts are numbered on from the four of the first cut (6.91, 8.74, 6.70 an
 
 **Wider pump devices (attempt).** 1 um pump devices removed the pump overshoot, but the pump level fell from 2.87 to 2.65 V, the top plate reached only 94% of vdd and Ron rose 15%. Reverted.
 
-**Open: stress across the switch.** The hd3 bench now prints the largest voltage across any thin-oxide terminal pair of channel 0's p switch (`stress_v`, measure/stress.py reads the devices from the netlist). The ground switch is within the supply, but at the sampling edge the top plate stays at vin + vdd for 20 to 40 ps after the gate has fallen (xpass, pass_gate to gate), and logic nodes overshoot by 50 to 100 mV at ff: 2.01 to 2.14 V at tt and ff, 1.86 to 1.90 V at ss. Junctions to the substrate see up to 3.9 V, as in any bootstrapped switch, within the kit's 11.7 V breakdown; `junction_v` prints them apart. The row switch_stress stays on the pending list.
+**Open: stress across the switch.** The hd3 bench now prints the largest voltage across any thin-oxide terminal pair of channel 0's p switch (`stress_v`, measure/stress.py reads the devices from the netlist). The ground switch is within the supply, but at the sampling edge the top plate stays at vin + vdd for 20 to 40 ps after the gate has fallen (xpass, pass_gate to gate), and logic nodes overshoot by 50 to 100 mV at ff: 2.01 to 2.14 V at tt and ff, 1.86 to 1.90 V at ss. Junctions to the substrate see up to 3.9 V, as in any bootstrapped switch, within the kit's 11.7 V breakdown; `junction_v` prints them apart. The row switch_stress stays on the pending list. Three attempts on the row are recorded above: the thick-oxide ground switch (dropped), the bottom-plate start device with the pump stack reordered (kept; the ground switch is now within the supply), and wider pump devices (reverted). In the CI run of commit f166f31 the row reads 2.00 to 2.05 V at tt, 2.08 to 2.14 V at ff and 1.85 to 1.89 V at ss.
 
 ## Convergence
 
@@ -152,7 +152,7 @@ Each bench was run at tt beside a run with half its reltol and half its time ste
 
 The frontend failed the check at 1e-4 (0.185 ps against 0.18 ps) and runs at 3e-5. Its fine run (reltol 1.5e-5, 50 ps step, no bypass) was made at tt on the schematic and moved the shift errors by 0.02 ps from the run at 3e-5 with bypass on.
 
-**Charge tolerance, tried and refused.** A charge tolerance of 1e-13 C (ten times the default) halved the frontend's CPU time (21.8 against 38.3 CPU-minutes at tt, development runs) and passed its check at tt on the schematic: shift errors 0.176 and 0.104 ps against 0.196 and 0.200 ps. On the extracted core, whose wiring adds many small node capacitances, the same setting in the CI run of the layout change gave injected shifts of 9.45 to 10.35 ps and shift errors up to 1.41 ps (ss), where the default gives 9.96 and 10.08 ps and 0.08 and 0.10 ps at ss (development run, extracted). It also moved single skew seeds by up to 1.06 ps and made the trim bench's smallest step at tt negative (-0.33 ps), because those read absolute edge times; 3e-14 C and a truncation factor of 14 (trtol) still moved skew seeds by 0.3 to 0.35 ps. Every bench keeps the default 1e-14 C.
+**Charge tolerance, tried and refused.** A charge tolerance of 1e-13 C (ten times the default) halved the frontend's CPU time (21.8 against 38.3 CPU-minutes at tt, development runs) and passed its check at tt on the schematic: shift errors 0.176 and 0.104 ps against 0.196 and 0.200 ps. On the extracted core, whose wiring adds many small node capacitances, the same setting in the CI run of commit ad8874e gave injected shifts of 9.45 to 10.35 ps and shift errors up to 1.41 ps (ss), where the default gives 9.96 and 10.08 ps and 0.08 and 0.10 ps at ss (development run, extracted). It also moved single skew seeds by up to 1.06 ps and made the trim bench's smallest step at tt negative (-0.33 ps), because those read absolute edge times; 3e-14 C and a truncation factor of 14 (trtol) still moved skew seeds by 0.3 to 0.35 ps. Every bench keeps the default 1e-14 C.
 
 ## Trim core layout (dtbg, dtsec, nonoverlap)
 
@@ -168,7 +168,7 @@ layout/trimcore.tcl draws the three cells from the kit's device generators; `mak
 
 **Dummies in the comparison.** A dummy unit drops out of the LVS comparison only when its gate is on vdd as well as its other terminals, so the units' gate strips leave the dummies out.
 
-**What the wiring moves.** On the drawn core the step at mid code is 1.183 ps against 1.102 ps on the schematic (trimcore bench, tt), and the largest step at tt is 1.767 ps against 1.529 ps (trim bench), most of it the wiring on the starved nodes (188 fF of wiring in dtsec). At ss, -40 C the extracted largest step is 1.92 ps, 4% inside the 2.0 ps limit (development run); the CI run prints it at every point.
+**What the wiring moves.** On the drawn core the step at mid code is 1.183 ps against 1.102 ps on the schematic (trimcore bench, tt), and the largest step at tt is 1.767 ps against 1.529 ps (trim bench), most of it the wiring on the starved nodes (188 fF of wiring in dtsec). At ss, -40 C the extracted largest step is 1.921 ps, 4% inside the 2.0 ps limit (CI run of commit f166f31, which prints it at all nine points).
 
 ## Corners where the ranges cross
 
@@ -194,7 +194,7 @@ Every block works at both crossings. The switch's overstress is worst at fast_co
 - Measured again on a 120 ns frontend deck of the schematic: 87.7 CPU-seconds alone, 88 to 93 with four copies side by side and 102 to 114 with eight, so CI's eight parallel runs add about 20%.
 - Where the time goes (ngspice `rusage all`, 40 ns of the whole front end at tt): 3240 equations, 3.6 Newton iterations per time point, a quarter of the time points rejected, and three quarters of the analysis time in loading the device equations. The points crowd into the 1.7 ns after each clock crossing, where one channel samples, the other starts tracking and the comparator fires; elsewhere the 45 MHz tone sets about 10 points a nanosecond.
 - The plan's CPU table is missed. Three attempts at the simulator's settings, each checked against a fine run:
-  1. Device bypass: 13% less on a frontend deck, and hd3 16.2 and skew 14.4 CPU-minutes in the CI run with it against 30.8 and 21.2 in the CI run of the layout change without it; skew seeds within 0.015 ps. Refused, because it gave a false operating point at ff, -40 C (see Convergence).
+  1. Device bypass: 13% less on a frontend deck, and hd3 16.2 and skew 14.4 CPU-minutes in the CI run of commit 2e844bc with it against 30.8 and 21.2 in the CI run of commit ad8874e without it; skew seeds within 0.015 ps. Refused, because it gave a false operating point at ff, -40 C (see Convergence).
   2. A charge tolerance of 1e-13 C: half the frontend's time and 63% less on a trim point; refused, because on the extracted core the frontend's shift error reached 1.41 ps and the trim and skew benches broke (see Convergence).
   3. A truncation factor of 14 (trtol) or a charge tolerance of 3e-14 C: 13 to 20% less; refused, because single skew seeds moved by 0.3 to 0.35 ps, the whole of a tenth of that bench's margin.
 - What is left would change the benches rather than the simulator: fewer cycles than the specification's 100 in the frontend, or a clock path without its real loads in the trim bench. Neither is taken.
