@@ -87,7 +87,7 @@ The CPU time of each bench, as CI printed it, with up to eight runs sharing the 
 | trimcore trimcore | 3 | 2.2 | 0.8 |
 | total | | 350.8 | |
 
-The whole run took 357 CPU-minutes (every process, user and system, as the shell's `times` printed it) and 49 minutes of wall time on eight cores. The frontend's long runs are three records of 106 periods of the whole front end at each corner, at the reltol of 3e-5 that its convergence check needs, and they take three fifths of it. The plan's 200 CPU-minutes are missed: on a machine with two cores this CI would take about three hours, over its 120-minute limit. The pending list states this with the three attempts made, which the design notes record.
+The whole run took 357 CPU-minutes (every process, user and system, as the shell's `times` printed it) and 49 minutes of wall time on eight cores. The CI run of the next commit, 5912ddd, which changed documents and drew the same layout, gave every figure the same in 325 bench CPU-minutes (331 in all) and 44 minutes, which shows how much CPU time varies between runs on this machine. The frontend's long runs are three records of 106 periods of the whole front end at each corner, at the reltol of 3e-5 that its convergence check needs, and they take three fifths of it. The plan's 200 CPU-minutes are missed: on a machine with two cores this CI would take about three hours, over its 120-minute limit. The pending list states this with the three attempts made, which the design notes record.
 
 ## Using it
 
