@@ -53,6 +53,17 @@ def test_parallel_resistors_and_capacitors_are_kept_as_drawn():
     assert sum(line.startswith("Cw") for line in text.splitlines()) == 3
 
 
+def test_sizes_in_metres_stay_apart():
+    text = (".subckt a d g s b\n"
+            "X0 d g s b sky130_fd_pr__nfet_01v8 w=1e-06 l=1.5e-07\n"
+            "X1 d g s b sky130_fd_pr__nfet_01v8 w=1e-06 l=1.8e-07\n"
+            "X2 d g s b sky130_fd_pr__nfet_01v8 w=1e-06 l=1.5e-07\n"
+            ".ends a\n")
+    merged, before, after = merge_parallel.convert(text)
+    assert (before, after) == (3, 2)
+    assert "l=1.8e-07" in merged
+
+
 def test_parallel_copies_are_counted_with_their_multiplier():
     text = (".subckt a d g s b\n"
             "X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 m=3\n"

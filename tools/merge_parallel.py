@@ -76,7 +76,7 @@ def key(device):
     if not TRANSISTOR.match(device.model):
         return ("kept", id(device))
     drain, gate, source, body = device.nets
-    sizes = tuple(sorted((name, round(value, 6)) for name, value in device.params.items() if name not in AREAS))
+    sizes = tuple(sorted((name, float(f"{value:.6g}")) for name, value in device.params.items() if name not in AREAS))
     return (device.model, (*sorted((drain, source)), gate, body), sizes)
 
 
