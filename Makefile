@@ -5,6 +5,9 @@ PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
+# prints the CPU time of a recipe's shell and of every process it waited for
+cpu_times = echo "CPU time of $(1), this shell then every process it waited for (user, system):"; times
+
 .PHONY: all setup frontend blocks crossed sensitivity test unit signoff pending converge dtbg layout merged layout-plot plots clean
 
 all: test
@@ -66,7 +69,7 @@ test: setup
 	$(MAKE) --no-print-directory unit && \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "total wall time: $$(( ($$(date +%s) - start) / 60 )) min"; \
-	echo "total CPU time of the run, this shell then every process it waited for (user, system):"; times; \
+	$(call cpu_times,the whole run); \
 	exit $$status
 
 unit: setup
@@ -75,7 +78,7 @@ unit: setup
 signoff: setup merged
 	@status=0; \
 	for config in $(RUNS); do \
-	  bash -c 'signoff run "$$1"; s=$$?; echo "CPU time of signoff run $$1, this shell then every process it waited for (user, system):"; times; exit $$s' run $$config || status=1; \
+	  bash -c 'signoff run "$$1"; s=$$?; $(call cpu_times,signoff run $$1); exit $$s' run $$config || status=1; \
 	done; \
 	$(PYTHON) tools/cpu_report.py $(RUNS) || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -98,7 +101,7 @@ dtbg:
 # trim core layout in Magic, one GDS per drawn cell in build/layout
 layout:
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/trimcore.tcl < /dev/null && \
-	echo "CPU time of the trim core's drawing, this shell then every process it waited for (user, system):" && times
+	{ $(call cpu_times,the trim core's drawing); }
 
 # The trim core's extracted netlists with parallel fingers and copies merged,
 # which the configurations simulate in place of Magic's flat netlist. Magic's
@@ -117,7 +120,7 @@ merged: setup layout
 	for cell in $(TRIMCORE_CELLS); do \
 	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done; \
-	echo "CPU time of the trim core's extraction and merge, this shell then every process it waited for (user, system):"; times
+	$(call cpu_times,the trim core's extraction and merge)
 
 # picture of the drawn trim core
 layout-plot: layout
