@@ -73,7 +73,7 @@ Every figure below comes from the CI run on a clean clone of commit f166f31 (`ma
 | Model update sign, convergence | 0 errors | | | | model not built; pending |
 | Detector bench, reset test, flow rows | | | | | logic not built; pending |
 
-Other figures of the same run: at ss the front end draws 2.75 mW and at ff 4.52 mW; the smallest held magnitude is 37.8 mV (at least 35 mV wanted). The trim core's skew at code 32 without mismatch is -0.042 ps drawn and extracted against -0.055 ps on the schematic (trimcore bench at tt, development runs). The planted faults are caught: a narrow comparator input pair fails channel_offset_sigma, and a via dropped from dtsec's layout fails LVS.
+Other figures of the same run: at ss the front end draws 2.75 mW and at ff 4.52 mW; the smallest held magnitude is 37.8 mV (at least 35 mV wanted). The trim core's skew at code 32 without mismatch is -0.042 ps drawn and extracted against -0.055 ps on the schematic (trimcore bench at tt, development runs). The trim bench's convergence check, made on the schematic, fails on the extracted core: at ss, -40 C half its reltol and time step move the largest step from 1.921 to 1.736 ps and the smallest from 0.922 to 0.982 ps (development run), so the trim figures above are read at a tolerance too coarse for the extracted netlist; the rows are met at both, and the pending list holds the check. The planted faults are caught: a narrow comparator input pair fails channel_offset_sigma, and a via dropped from dtsec's layout fails LVS.
 
 The CPU time of each bench, as CI printed it, with up to eight runs sharing the machine's eight cores:
 

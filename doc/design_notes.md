@@ -67,7 +67,9 @@ The attempts are numbered on from the four of the first cut (6.91, 8.74, 6.70 an
 
 ## Trim bench
 
-**Steps read one period after the step.** The bench steps the word half a nanosecond after channel 1 samples and reads the next sample. In development runs on the schematic clock path at reltol 1e-5, against separate runs held at the old and the new code from the operating point, the step read one period after it agrees within 0.002 ps (tt, 0 to 1), 0.007 ps (tt, 1 to 2), 0.001 ps (tt, 2 to 3), 0.001 ps (tt, 31 to 32), 0.003 ps (tt, 32 to 33), 0.002 ps (ff, 0 to 1) and 0.02 ps (ss, 62 to 63), the last set by the switch start-up still drifting at 63 ns.
+**Steps read one period after the step.** The bench steps the word half a nanosecond after channel 1 samples and reads the next sample. In development runs on the schematic clock path at reltol 1e-5 (with an earlier netlist of the switch and comparator as the load), against separate runs held at the old and the new code from the operating point, the step read one period after it agrees within 0.002 ps (tt, 0 to 1), 0.007 ps (tt, 1 to 2), 0.001 ps (tt, 2 to 3), 0.001 ps (tt, 31 to 32), 0.003 ps (tt, 32 to 33), 0.002 ps (ff, 0 to 1) and 0.02 ps (ss, 62 to 63), the last set by the switch start-up still drifting at 63 ns.
+
+**Steps on the extracted core scatter.** The CI run of commit f166f31 reads the extracted core's steps at ss, -40 C as 1.51, 1.73, 1.60, 1.65, 1.83, 1.55, 1.92 ps for codes 0 to 7, where the schematic's run gave 1.52 to 1.61 ps; its largest step, 1.92 ps, is one of these. Static runs of the extracted core at reltol 1e-5, held at codes 5, 6 and 7 (development runs with the present switch and comparator), give 1.68 to 1.71 ps for both steps, and the step read one period after it agrees with them within 0.005 ps there. So the core settles within a period. The trim bench's convergence check, made only on the schematic, fails on the extracted netlist: at ss, -40 C with half the reltol and time step (1.5e-5, 50 ps; development run, 590 CPU-seconds) the steps of codes 0 to 9 read 1.59 to 1.74 ps, step_max moves from 1.921 to 1.736 ps and step_min from 0.922 to 0.982 ps, against a tenth of a margin of 0.008 ps. The rows are met at both tolerances, and the coarse run widens both extremes. Not yet mended: the bench keeps 3e-5 in CI, and the pending list holds the check.
 
 **Edge crossings between simulator points.** A straight line between two accepted points cuts the bend of a fast edge, and the steps scattered by 0.026 ps rms between runs at 3e-5 and 1.5e-5, which made step_max move by 0.053 ps against a tenth of its margin of 0.047 ps. The half-swing crossing now lies on the cubic through the four points around it; the same two runs then differ by 0.036 ps in step_max and 0.0002 ps in step_min.
 
