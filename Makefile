@@ -58,7 +58,7 @@ sensitivity: setup
 	{ echo 'include = "signoff/abbtrim.limits.toml"'; \
 	  sed -n '/^\[library\]/,/^schematic/p' signoff/abbtrim.toml; \
 	  printf '[[bench]]\nname = "sensitivity"\ncommand = "$(PYTHON) tools/sensitivity.py"\n'; \
-	  printf 'cell = ["dtbg", "dtsec", "nonoverlap", "bootstrap_switch", "sign_comparator"]\n'; \
+	  printf 'cell = ["dtbg", "dtsec", "dtsec_pair", "nonoverlap", "bootstrap_switch", "sign_comparator"]\n'; \
 	  printf 'minutes = 120\n'; } > signoff/dev_sensitivity.toml
 	signoff sim signoff/dev_sensitivity.toml sensitivity --corner tt --samples 0 \
 	  --out build/sensitivity
@@ -107,7 +107,7 @@ layout:
 # which the configurations simulate in place of Magic's flat netlist. Magic's
 # own comes from a configuration without the extracted key, because signoff
 # extract hands back the given netlist where there is one.
-TRIMCORE_CELLS := dtbg dtsec nonoverlap
+TRIMCORE_CELLS := dtbg dtsec_pair nonoverlap
 merged: setup layout
 	mkdir -p build/merged
 	{ echo 'include = "signoff/trimcore.limits.toml"'; \
@@ -115,7 +115,8 @@ merged: setup layout
 	  echo 'cells = [$(foreach cell,$(TRIMCORE_CELLS),"$(cell)",)]'; \
 	  echo 'layout = "build/layout/{cell}.gds"'; \
 	  echo 'schematic = "spice/{cell}.spice"'; \
-	  echo 'parasitics = "c"'; } > build/merged/extract.toml
+	  echo 'parasitics = "c"'; \
+	  printf '[[cell]]\nname = "dtsec"\nlayout = ""\n'; } > build/merged/extract.toml
 	@signoff extract build/merged/extract.toml || exit 1; \
 	for cell in $(TRIMCORE_CELLS); do \
 	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \

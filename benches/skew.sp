@@ -17,9 +17,9 @@ Rinputn inputn_source inn 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert0.first) v(xdut.xconvert0.tail) v(xdut.xconvert0.deg) v(xdut.xconvert1.starved) v(xdut.xconvert1.first) v(xdut.xconvert1.tail) v(xdut.xconvert1.deg) v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.vcs0) v(xdut.vcs1)
+save v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconverters.xconvert0_starved) v(xdut.xconverters.xconvert0_first) v(xdut.xconverters.xconvert0_tail) v(xdut.xconverters.xconvert0_deg) v(xdut.xconverters.xconvert1_starved) v(xdut.xconverters.xconvert1_first) v(xdut.xconverters.xconvert1_tail) v(xdut.xconverters.xconvert1_deg) v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.vcs0) v(xdut.vcs1)
 tran 100p 56n
-wrdata skew.txt v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconvert0.starved) v(xdut.xconvert0.first) v(xdut.xconvert0.tail) v(xdut.xconvert0.deg) v(xdut.xconvert1.starved) v(xdut.xconvert1.first) v(xdut.xconvert1.tail) v(xdut.xconvert1.deg) v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.vcs0) v(xdut.vcs1)
+wrdata skew.txt v(xdut.xchannel0.xswitchp.gate) v(xdut.xchannel1.xswitchp.gate) v(xdut.xconverters.xconvert0_starved) v(xdut.xconverters.xconvert0_first) v(xdut.xconverters.xconvert0_tail) v(xdut.xconverters.xconvert0_deg) v(xdut.xconverters.xconvert1_starved) v(xdut.xconverters.xconvert1_first) v(xdut.xconverters.xconvert1_tail) v(xdut.xconverters.xconvert1_deg) v(xdut.r0) v(xdut.r1) v(phi0) v(phi1) v(xdut.vcs0) v(xdut.vcs1)
 shell ps -o cputimes=ngspice_cpu_seconds -p $$
 .endc
 .end

@@ -18,7 +18,8 @@ GATES = ("v(xdut.xchannel0.xswitchp.gate)", "v(xdut.xchannel1.xswitchp.gate)")
 
 
 def node(channel, name):
-    return f"v(xdut.xconvert{channel}.{name})"
+    """A converter node as the extracted pair names it (xconvert0/starved is xconvert0_starved)."""
+    return f"v(xdut.xconverters.xconvert{channel}_{name})"
 
 
 VECTORS = GATES + tuple(node(c, n) for c in (0, 1) for n in ("starved", "first", "tail", "deg")) + (

@@ -36,8 +36,7 @@ Xbias ibias
 + bit 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vcs0 vcs1 vdd 0 dtbg
-Xconvert0 clkp clkn vcs0 r0 vdd 0 dtsec
-Xconvert1 clkn clkp vcs1 r1 vdd 0 dtsec
+Xconverters clkp clkn vcs0 vcs1 r0 r1 vdd 0 dtsec_pair
 Xgap r0 r1 phi0 phi1 vdd 0 nonoverlap
 
 * wire estimates of the abbtrim netlist, and the channel wire on phi

@@ -12,11 +12,15 @@ namespace eval layout {
 
     variable generated {}
     variable side 1
+    variable shift 0
+    variable suffix ""
     namespace export rect wire via1 via1_tall via2 via3 via23 up stack device rail pin pitch columns fingers column_straps gate_bar
 }
 
 # Coordinates are in um. Inside a half-cell procedure, layout::side is +1
-# or -1 and every x given to these helpers is mirrored by it.
+# or -1 and every x given to these helpers is mirrored by it. A half drawn
+# away from the axis sets layout::shift, added to x before the mirror, and
+# layout::suffix, added to its device names.
 
 proc layout::internal {value} {
     variable grid
@@ -25,7 +29,8 @@ proc layout::internal {value} {
 
 proc layout::mirror {value} {
     variable side
-    return [expr {$side * $value}]
+    variable shift
+    return [expr {$side * ($value + $shift)}]
 }
 
 proc layout::box_at {x0 y0 x1 y1} {
@@ -150,6 +155,7 @@ proc layout::gate_bar {x0 x1 l edge dir pad} {
 proc layout::device {model name x y args} {
     variable generated
     variable side
+    variable suffix
     set parameters [dict merge {guard 0} $args]
     set key [list $model $parameters]
     if {![dict exists $generated $key]} {
@@ -158,7 +164,7 @@ proc layout::device {model name x y args} {
     set orient [expr {$side > 0 ? "0" : "h"}]
     getcell [dict get $generated $key] $orient child 0 0 \
         parent [internal [mirror $x]] [internal $y]
-    identify $name
+    identify $name$suffix
 }
 
 # Supply rail on metal1 over a contacted tap (psd or nsd), which stops 0.18 um
@@ -189,8 +195,12 @@ proc layout::pin {name layer x y} {
 # written before comes out of the second GDS without its resistor implant.
 proc layout::begin {cell} {
     variable side
+    variable shift
+    variable suffix
     variable generated
     set side 1
+    set shift 0
+    set suffix ""
     set generated {}
     units internal
     snap internal
@@ -200,8 +210,10 @@ proc layout::begin {cell} {
 
 proc layout::finish {cell directory} {
     variable side
+    variable shift
     variable grid
     set side 1
+    set shift 0
     load $cell
     select top cell
     set size [lmap value [box size] {format %.3f [expr {$value * $grid}]}]
@@ -405,154 +417,31 @@ proc nonoverlap::draw {} {
     pin vss m1 0 [expr {[::tcl::mathop::+ {*}$vss_rail] / 2.0}]
 }
 
-# dtsec: the degenerated tail row at the bottom (tail units interleaved with
-# their resistors, symmetric about the axis), the input pair and first-stage
-# NMOS over a second vss rail, and the mirror and first-stage PMOS in the
-# n-well under the vdd rail.
+# dtsec: one clock converter's mirror load, first stage and output inverter,
+# drawn by dtsec_pair once in each half. The rows and rails named here are
+# shared by both converters.
 namespace eval dtsec {
-    variable edge 18.8
     variable vss_rail {0 0.48}
     variable middle_rail {15.94 16.4}
-    variable vdd_rail {35.9 36.38}
-    variable well_bottom 24.4
+    variable vdd_rail {43.4 43.88}
+    variable well_bottom 31.9
 
-    # tail row: units of 2, 4, 4 and 2 fingers around the three resistors,
-    # so the outer unit is split across both ends
     variable tail_y 8.26
-    variable tail_units {{-16.88 2} {-5.99 4} {5.99 4} {16.88 2}}
-    variable resistors {-11.98 0 11.98}
-    variable deg_y 13.8
-    variable tail_net_y 12.9
-
     variable pair_y 20.5
-    variable mirror_y 27.6
+    variable mirror_y 35.1
     variable first_x 8.5
     variable first_n_y 20.5
-    variable first_p_y 30.2
+    variable first_p_y 37.7
     variable output_n_x 10.5
     variable output_p_x 12.0
-    variable output_p_y 28.2
+    variable output_p_y 35.7
     variable r_x 13.5
-    variable cap {-10.5 21.0}
 
-    # metal3 risers from the pair: tail down, diode and starved up
+    # metal3 risers from the lower pair row, diode and starved up
     variable diode_x -0.81
     variable starved_x 0.81
 
     namespace import ::layout::*
-}
-
-proc dtsec::tail_row {} {
-    namespace upvar ::dtsec tail_y tail_y tail_units tail_units resistors resistors \
-        deg_y deg_y tail_net_y tail_net_y vss_rail vss_rail
-    set w 11.75
-    set l 0.8
-    set gate_y [expr {$tail_y - $w / 2.0 - $::layout::pad_n}]
-    set index 0
-
-    foreach unit $tail_units {
-        lassign $unit x nf
-        device sky130_fd_pr__nfet_01v8 XMT$index $x $tail_y w $w l $l nf $nf
-        incr index
-        set fingers [fingers $l $nf]
-
-        # gate straps on both contact rows, vcs taken from the lower one
-        foreach y [list $gate_y [expr {2 * $tail_y - $gate_y}]] {
-            wire m1 0.23 [expr {$x + [lindex $fingers 0] - 0.3}] $y \
-                [expr {$x + [lindex $fingers end] + 0.3}] $y
-        }
-        via1 $x $gate_y
-
-        # sources on deg, drains on tail
-        set j 0
-        foreach offset [columns $l $nf] {
-            via1 [expr {$x + $offset}] [expr {$j % 2 == 0 ? $deg_y : $tail_net_y}]
-            incr j
-        }
-    }
-
-    set index 0
-    foreach x $resistors {
-        device sky130_fd_pr__res_high_po_5p73 XRT$index $x $tail_y l 10.2
-        incr index
-        foreach offset {-2.0 0 2.0} {
-            via1 [expr {$x + $offset}] $deg_y
-        }
-        rect m1 [expr {$x - 2.845}] [expr {[lindex $vss_rail 1] - 0.2}] \
-            [expr {$x + 2.845}] [expr {$tail_y - 6.5}]
-    }
-
-    set west [expr {[lindex $tail_units 0 0] - 0.9}]
-    set east [expr {[lindex $tail_units end 0] + 0.9}]
-    wire m2 0.3 $west $gate_y $east $gate_y
-    wire m2 0.4 [expr {$west - 1.1}] $deg_y [expr {$east + 1.1}] $deg_y
-    wire m2 0.4 [lindex $tail_units 0 0] $tail_net_y [lindex $tail_units end 0] $tail_net_y
-
-    # vcs enters from the bottom edge on the axis, tail leaves up it
-    via2 0 $gate_y
-    wire m3 0.3 0 0 0 $gate_y
-    via2 0 $tail_net_y
-    return $gate_y
-}
-
-# Input pair: one 16-finger row whose drain columns run ABBAABBA. At this
-# length the generator puts the gate contacts of alternate fingers on
-# opposite sides, so each device has contacts above and below. A (clkp) is
-# strapped on metal1 just beyond the contacts, B (clkn) on metal2 along them.
-proc dtsec::pair {} {
-    namespace upvar ::dtsec pair_y y tail_net_y tail_net_y diode_x diode_x \
-        starved_x starved_x edge edge
-    set w 5
-    set l 0.25
-    device sky130_fd_pr__nfet_01v8 XMP 0 $y w $w l $l nf 16
-
-    set columns [columns $l 16]
-    set fingers [fingers $l 16]
-    set owner {A B B A A B B A}
-    set straps [dict create A [expr {$y + 1.6}] B $y tail [expr {$y - 1.6}]]
-
-    # drains on their straps, every even column on the tail
-    column_straps $columns $owner $straps tail
-
-    # gates: finger k shares its drain column with k+1 (k even) or k (k odd),
-    # and has its contact below (k even) or above (k odd)
-    set pad [expr {$w / 2.0 + $::layout::pad_n}]
-    set a_x 5.0
-    foreach side {-1 1} {
-        set contact_y [expr {$y + $side * $pad}]
-        set strap_y [expr {$y + $side * ($pad + 0.55)}]
-        set a_ends [list [expr {-$a_x}]]
-        set b_ends [list $a_x]
-        for {set k 0} {$k < 16} {incr k} {
-            if {($k % 2 == 0) != ($side < 0)} {
-                continue
-            }
-            set column [expr {$k % 2 == 0 ? $k + 1 : $k}]
-            set x [lindex $fingers $k]
-            if {[lindex $owner [expr {$column / 2}]] eq "A"} {
-                wire m1 0.23 $x $contact_y $x $strap_y
-                lappend a_ends $x
-            } else {
-                via1 $x $contact_y
-                lappend b_ends $x
-            }
-        }
-        wire m1 0.23 [tcl::mathfunc::min {*}$a_ends] $strap_y [tcl::mathfunc::max {*}$a_ends] $strap_y
-        wire m2 0.26 [tcl::mathfunc::min {*}$b_ends] $contact_y [tcl::mathfunc::max {*}$b_ends] $contact_y
-    }
-    wire m1 0.23 [expr {-$a_x}] [expr {$y - $pad - 0.55}] [expr {-$a_x}] [expr {$y + $pad + 0.55}]
-    wire m2 0.26 $a_x [expr {$y - $pad}] $a_x [expr {$y + $pad}]
-
-    # clkp leaves on metal1 to the west edge, clkn on metal3 to the east
-    wire m1 0.23 [expr {-$edge}] $y [expr {-$a_x}] $y
-    via2 $a_x $y
-    wire m3 0.3 $a_x $y $edge $y
-
-    # risers
-    via2 0 [dict get $straps tail]
-    wire m3 0.3 0 $tail_net_y 0 [dict get $straps tail]
-    via2 $diode_x [dict get $straps A]
-    via2 $starved_x [dict get $straps B]
 }
 
 # Mirror load: twelve fingers, drain columns diode, starved, diode, diode,
@@ -598,7 +487,7 @@ proc dtsec::mirror {} {
 proc dtsec::stages {} {
     namespace upvar ::dtsec first_x x first_n_y n_y first_p_y p_y output_n_x on_x \
         output_p_x op_x output_p_y op_y r_x r_x middle_rail middle_rail \
-        vdd_rail vdd_rail starved_x starved_x edge edge
+        vdd_rail vdd_rail starved_x starved_x
     set vss_y [expr {([lindex $middle_rail 0] + [lindex $middle_rail 1]) / 2.0}]
     set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
 
@@ -696,54 +585,385 @@ proc dtsec::stages {} {
     wire m2 0.26 $op_drain $r_high $r_x $r_high
 }
 
-proc dtsec::draw {} {
-    variable edge
-    variable vss_rail
-    variable middle_rail
-    variable vdd_rail
-    variable well_bottom
-    variable cap
-    variable pair_y
-    variable starved_x
-    variable r_x
-    layout::begin dtsec
+# dtsec_pair: both clock converters in one cell, converter 1 east and
+# converter 0 its mirror image in the west, so that every net of one
+# converter has the same wiring as its counterpart in the other. The tail
+# row interleaves the units and resistors of both converters with each
+# centroid on the axis, and its deg and tail tracks change sides at the
+# axis. The input pairs form a cross-coupled quad of two rows above the
+# tail row. Each row holds an 8-finger half-block of each converter,
+# converter 0 west in the lower row and east in the upper row, so both
+# centroids lie on the axis midway between the rows. Each half has its
+# converter's mirror load over the quad and its first stage, output
+# inverter and starved node capacitor further out. The upper half-blocks
+# carry their diode and starved nets across the axis on track pairs that
+# change places there, and their tail down to the tail track their
+# converter has in that half. The clock feeders run on metal4 below,
+# between and above the pair rows, each split at the axis. The middle one
+# carries each half's own clkp to the A gates of the lower row and the B
+# gates of the upper row, and crosses to the lower one at the axis. A
+# metal3 spine in each half next to the crossing joins the lower and upper
+# feeders.
+namespace eval dtsec_pair {
+    variable edge 45.5
 
-    set vcs_y [tail_row]
-    pair
-    mirror
-    stages
+    # each half's local origin, the dtsec origin, sits this far from the axis
+    variable half 7.0
+
+    # Tail row units and resistors of the east half as x and converter, the
+    # west half their mirror image with the converters swapped. Converter 0
+    # has its units at 1, 3 and -4 pitches and its resistors at 2, 5 and -7,
+    # so both converters have their centroids on the axis.
+    variable units {{5.99 0} {17.97 0} {23.96 1}}
+    variable resistors {{11.98 0} {29.95 0} {41.93 1}}
+
+    # tail row tracks on metal2, deg and tail as y for converters 0 and 1 in
+    # the east half and swapped in the west half, vcs over the whole row
+    variable deg_y {13.8 12.9}
+    variable tail_y {12.0 11.1}
+    variable vcs_y {1.86 0.83}
+    variable shield_y 1.33
+    variable track_end 44.2
+    variable crossing_x 0.8
+
+    # bias entry on metal3 through the bottom edge, vss shields around it
+    variable vcs_x {-1.0 1.0}
+    variable shields {-2.0 0 2.0}
+
+    # pair rows, the lower holding the converter of each half
+    variable rows {20.5 28.0}
+
+    # Upper row risers local to each half, diode, starved and tail. They
+    # sit on the axis side of the lower row's risers, clear of the mirror load.
+    variable upper_x {-3.4 -4.2 -1.62}
+
+    # clock feeders below, between and above the pair rows, gate strap joins
+    # local to each half, clock crossing and spines at the axis
+    variable feeder_y {16.7 24.1 31.6}
+    variable join_x 5.0
+    variable clock_x 0.5
+    variable spine_x 1.3
+
+    # starved node capacitor, local to each half
+    variable cap {17.5 38.0}
+
+    namespace import ::layout::*
+}
+
+# Tail row. Each item is drawn for its converter in the east half and for
+# the other converter at the mirror position in the west. Every unit gate is
+# strapped on both contact rows and tapped from the lower one to its
+# converter's vcs track below the row.
+proc dtsec_pair::tail_row {} {
+    namespace upvar ::dtsec_pair units units resistors resistors deg_y deg_y \
+        tail_y tail_y vcs_y vcs_y shield_y shield_y track_end track_end
+    set row_y $::dtsec::tail_y
+    set w 11.75
+    set l 0.8
+    set gate_y [expr {$row_y - $w / 2.0 - $::layout::pad_n}]
+    set fingers [fingers $l 4]
+    set index 0
+
+    foreach unit $units {
+        lassign $unit x converter
+        foreach side {1 -1} {
+            set ::layout::side $side
+            set owner [expr {$side > 0 ? $converter : 1 - $converter}]
+            device sky130_fd_pr__nfet_01v8 XMT$index $x $row_y w $w l $l nf 4
+            incr index
+
+            foreach y [list $gate_y [expr {2 * $row_y - $gate_y}]] {
+                wire m1 0.23 [expr {$x + [lindex $fingers 0] - 0.3}] $y \
+                    [expr {$x + [lindex $fingers end] + 0.3}] $y
+            }
+            set vcs [lindex $vcs_y $owner]
+            rect m1 [expr {$x - 0.185}] $vcs [expr {$x + 0.185}] $gate_y
+            via1 $x $vcs
+
+            # sources on deg, drains on tail
+            set j 0
+            foreach offset [columns $l 4] {
+                set y [lindex [expr {$j % 2 == 0 ? $deg_y : $tail_y}] $converter]
+                via1 [expr {$x + $offset}] $y
+                incr j
+            }
+        }
+    }
+
+    # A resistor on the lower deg track reaches it through a metal1 plate
+    # over the upper half of its body.
+    set index 0
+    foreach resistor $resistors {
+        lassign $resistor x converter
+        foreach side {1 -1} {
+            set ::layout::side $side
+            device sky130_fd_pr__res_high_po_5p73 XRT$index $x $row_y l 10.2
+            incr index
+            set y [lindex $deg_y $converter]
+            if {$converter == 1} {
+                rect m1 [expr {$x - 2.2}] [expr {$y - 0.2}] [expr {$x + 2.2}] [expr {$row_y + 5.3}]
+            }
+            foreach offset {-2.0 0 2.0} {
+                via1 [expr {$x + $offset}] $y
+            }
+            rect m1 [expr {$x - 2.845}] [expr {[lindex $::dtsec::vss_rail 1] - 0.2}] \
+                [expr {$x + 2.845}] [expr {$row_y - 6.5}]
+            via1 $x $shield_y
+        }
+    }
+    set ::layout::side 1
+
+    # tracks
+    crossing [lindex $deg_y 0] [lindex $deg_y 1] $track_end $track_end
+    crossing [lindex $tail_y 0] [lindex $tail_y 1] $track_end $track_end
+    foreach y [concat $vcs_y $shield_y] {
+        wire m2 0.3 [expr {-$track_end}] $y $track_end $y
+    }
+}
+
+# Two tracks that change places at the axis, each running out to its own
+# end in both halves. The net high in the west steps down to the low track
+# on metal2, the other crosses over it on metal3. Only this short crossing
+# differs between the converters.
+proc dtsec_pair::crossing {high low high_end low_end} {
+    namespace upvar ::dtsec_pair crossing_x x
+    wire m2 0.4 [expr {-$high_end}] $high 0 $high 0 $low $low_end $low
+    wire m2 0.4 [expr {-$low_end}] $low [expr {-$x}] $low
+    via2 [expr {-$x}] $low
+    wire m3 0.3 [expr {-$x}] $low [expr {-$x}] $high $x $high
+    via2 $x $high
+    wire m2 0.4 $x $high $high_end $high
+}
+
+# Bias entry, vcs0 and vcs1 on metal3 up from the bottom edge, each between
+# two vss shields tied to the bottom rail and to the shield track
+proc dtsec_pair::bias_entry {} {
+    namespace upvar ::dtsec_pair vcs_x vcs_x vcs_y vcs_y shields shields shield_y shield_y
+    set rail_y [expr {[::tcl::mathop::+ {*}$::dtsec::vss_rail] / 2.0}]
+    foreach x $vcs_x y $vcs_y {
+        wire m3 0.3 $x 0 $x $y
+        via2 $x $y
+    }
+    foreach x $shields {
+        wire m3 0.3 $x 0 $x [expr {[lindex $vcs_y 0] + 0.3}]
+        stack $x $rail_y
+        via2 $x $shield_y
+    }
+}
+
+# Link tracks of the upper row's diode or starved, as y of the track from
+# the riser to the axis and of the mirror strap that takes it on
+proc dtsec_pair::link_tracks {net} {
+    set strap [expr {$net eq "diode" ? $::dtsec::mirror_y - 2.0 : $::dtsec::mirror_y}]
+    return [list [expr {$strap + 1.0}] $strap]
+}
+
+# Input pair half-block in one row: eight fingers whose drain columns run
+# ABBA, A on the converter's clkp and B on its clkn. At this length the
+# generator puts the gate contacts of alternate fingers on opposite sides,
+# so each device has contacts above and below. A is strapped on metal1 just
+# beyond the contacts and joined on the outer side up to the feeder above,
+# B on metal2 along them and joined on the side of the axis down to the
+# feeder below.
+proc dtsec_pair::input_pair {row} {
+    namespace upvar ::dtsec_pair join_x join_x feeder_y feeder_y tail_y tail_y \
+        rows rows upper_x upper_x
+    set y [lindex $rows $row]
+    set below [lindex $feeder_y $row]
+    set above [lindex $feeder_y [expr {$row + 1}]]
+    set w 5
+    set l 0.25
+    device sky130_fd_pr__nfet_01v8 XMP$row 0 $y w $w l $l nf 8
+
+    set columns [columns $l 8]
+    set fingers [fingers $l 8]
+    set owner {A B B A}
+    set straps [dict create A [expr {$y + 1.6}] B $y tail [expr {$y - 1.6}]]
+
+    # drains on their straps, every even column on the tail
+    column_straps $columns $owner $straps tail
+
+    # gates: finger k shares its drain column with k+1 (k even) or k (k odd),
+    # and has its contact below (k even) or above (k odd)
+    set pad [expr {$w / 2.0 + $::layout::pad_n}]
+    foreach side {-1 1} {
+        set contact_y [expr {$y + $side * $pad}]
+        set strap_y [expr {$y + $side * ($pad + 0.55)}]
+        set a_ends [list $join_x]
+        set b_ends [list [expr {-$join_x}]]
+        for {set k 0} {$k < 8} {incr k} {
+            if {($k % 2 == 0) != ($side < 0)} {
+                continue
+            }
+            set column [expr {$k % 2 == 0 ? $k + 1 : $k}]
+            set x [lindex $fingers $k]
+            if {[lindex $owner [expr {$column / 2}]] eq "A"} {
+                wire m1 0.23 $x $contact_y $x $strap_y
+                lappend a_ends $x
+            } else {
+                via1 $x $contact_y
+                lappend b_ends $x
+            }
+        }
+        wire m1 0.23 [tcl::mathfunc::min {*}$a_ends] $strap_y [tcl::mathfunc::max {*}$a_ends] $strap_y
+        wire m2 0.26 [tcl::mathfunc::min {*}$b_ends] $contact_y [tcl::mathfunc::max {*}$b_ends] $contact_y
+    }
+
+    # A up to the feeder above, B down to the feeder below. The metal1
+    # block over the strap corner keeps the via landing free of notches.
+    wire m1 0.23 $join_x [expr {$y - $pad - 0.55}] $join_x $above
+    rect m1 [expr {$join_x - 0.185}] [expr {$y + $pad + 0.435}] \
+        [expr {$join_x + 0.185}] [expr {$above + 0.185}]
+    up $join_x $above
+    set inner [expr {-$join_x}]
+    wire m2 0.26 $inner $below $inner [expr {$y + $pad}]
+    via23 $inner $below
+
+    # Lower row risers, diode and starved up to the mirror load and tail
+    # down. The low tail track belongs, in either half, to the converter
+    # drawn there.
+    if {$row == 0} {
+        via2 $::dtsec::diode_x [dict get $straps A]
+        via2 $::dtsec::starved_x [dict get $straps B]
+        set track [lindex $tail_y 1]
+        via2 0 [dict get $straps tail]
+        wire m3 0.3 0 $track 0 [dict get $straps tail]
+        via2 0 $track
+        return
+    }
+
+    # upper row risers, diode and starved up to their link tracks
+    lassign $upper_x diode_x starved_x tail_x
+    foreach net {diode starved} x [list $diode_x $starved_x] strap {A B} {
+        set strap_y [dict get $straps $strap]
+        set link [lindex [link_tracks $net] 0]
+        wire m2 0.4 $x $strap_y [lindex $columns 0] $strap_y
+        via2 $x $strap_y
+        wire m3 0.3 $x $strap_y $x $link
+        via2 $x $link
+    }
+
+    # tail down to the high tail track, which this half gives the upper block's converter
+    set track [lindex $tail_y 0]
+    via2 $tail_x [dict get $straps tail]
+    wire m3 0.3 $tail_x $track $tail_x [dict get $straps tail]
+    via2 $tail_x $track
+}
+
+# One converter's lower half-block, mirror load, stages and capacitor, and
+# the other converter's upper half-block, drawn in its own half
+proc dtsec_pair::converter {index} {
+    namespace upvar ::dtsec_pair half half cap cap
+    set ::layout::side [expr {$index == 1 ? 1 : -1}]
+    set ::layout::shift $half
+    set ::layout::suffix _$index
+
+    input_pair 0
+    ::dtsec::mirror
+    ::dtsec::stages
 
     # starved node capacitor, its top plate from the starved riser on metal4
     lassign $cap cap_x cap_y
     device sky130_fd_pr__cap_mim_m3_1 XCS $cap_x $cap_y w 3 l 3
     set plate_x [expr {$cap_x - 0.73}]
     set link_y [expr {$::dtsec::mirror_y - 1.0}]
+    set starved_x $::dtsec::starved_x
     via3 $starved_x $link_y
     wire m4 0.5 $starved_x $link_y $plate_x $link_y $plate_x $cap_y
 
     # its bottom plate to the middle rail
-    set middle_y [expr {([lindex $middle_rail 0] + [lindex $middle_rail 1]) / 2.0}]
+    set middle_y [expr {[::tcl::mathop::+ {*}$::dtsec::middle_rail] / 2.0}]
     wire m3 0.4 $cap_x [expr {$cap_y - 1.5}] $cap_x $middle_y
     stack $cap_x $middle_y
 
-    # rails, joined at both ends, and the well
-    rail psd [expr {-$edge}] [lindex $vss_rail 0] $edge [lindex $vss_rail 1]
-    rail psd [expr {-$edge}] [lindex $middle_rail 0] $edge [lindex $middle_rail 1]
-    rail nsd [expr {-$edge}] [lindex $vdd_rail 0] $edge [lindex $vdd_rail 1]
-    foreach x [list [expr {-$edge + 0.15}] [expr {$edge - 0.15}]] {
-        rect m1 [expr {$x - 0.15}] [lindex $vss_rail 0] [expr {$x + 0.15}] [lindex $middle_rail 1]
-    }
-    rect nwell [expr {-$edge}] $well_bottom $edge [expr {[lindex $vdd_rail 1] + 0.185}]
+    # the other converter's upper half-block
+    set ::layout::suffix _[expr {1 - $index}]
+    input_pair 1
 
-    # ports in the schematic's order
-    pin clkp m1 [expr {-$edge + 0.4}] $pair_y
-    pin clkn m3 [expr {$edge - 0.4}] $pair_y
-    pin vcs m3 0 0.3
-    pin r m2 $r_x [expr {[lindex $vdd_rail 1] - 0.3}]
-    pin vdd m1 0 [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
-    pin vss m1 0 [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
+    set ::layout::side 1
+    set ::layout::shift 0
+    set ::layout::suffix ""
 }
 
+# Upper row diode and starved across the axis. In each half the link track
+# of the upper half-block becomes, past the axis, the extended mirror strap
+# of the same net.
+proc dtsec_pair::links {} {
+    namespace upvar ::dtsec_pair half half upper_x upper_x
+    set strap_end [expr {$half + [lindex [columns 0.15 12] 0]}]
+    foreach net {diode starved} x [lrange $upper_x 0 1] {
+        crossing {*}[link_tracks $net] [expr {$half + $x}] $strap_end
+    }
+}
+
+# Clock feeders. On the middle feeder clkp runs west and clkn east. Below
+# the lower row clkp reaches the east half on metal4 and clkn the west half
+# on metal3 under it, so the two cross at the axis. A metal3 spine in each
+# half, next to the crossing, carries the lower feeder up to the upper one.
+proc dtsec_pair::clocks {} {
+    namespace upvar ::dtsec_pair edge edge feeder_y feeder_y half half \
+        join_x join_x clock_x x spine_x spine_x
+    lassign $feeder_y below middle above
+    set inner [expr {$half - $join_x}]
+    set outer [expr {$half + $join_x}]
+    wire m4 0.4 [expr {-$edge}] $middle [expr {-$x}] $middle [expr {-$x}] $below $inner $below
+    wire m4 0.4 $x $middle $edge $middle
+    via3 $x $middle
+    wire m3 0.3 $x $middle $x $below [expr {-$inner}] $below
+
+    # the via to metal4 on the west join needs a metal4 landing of the minimum area
+    wire m4 0.5 [expr {-$inner - 0.25}] $below [expr {-$inner + 0.25}] $below
+
+    # Spines and upper feeders. Each spine meets the lower feeder at the metal3
+    # landing of the join, on a bar as wide as the landing to leave no notch.
+    foreach side {1 -1} {
+        set ::layout::side $side
+        wire m3 0.5 $spine_x $below $inner $below
+        wire m3 0.3 $spine_x $below $spine_x $above
+        via3 $spine_x $above
+        wire m4 0.4 $spine_x $above $outer $above
+    }
+    set ::layout::side 1
+}
+
+proc dtsec_pair::draw {} {
+    variable edge
+    variable half
+    variable vcs_x
+    variable feeder_y
+    layout::begin dtsec_pair
+
+    tail_row
+    bias_entry
+    converter 0
+    converter 1
+    links
+    clocks
+
+    # rails, joined at both ends, and the well
+    lassign $::dtsec::vss_rail vss_bottom vss_top
+    lassign $::dtsec::middle_rail middle_bottom middle_top
+    lassign $::dtsec::vdd_rail vdd_bottom vdd_top
+    rail psd [expr {-$edge}] $vss_bottom $edge $vss_top
+    rail psd [expr {-$edge}] $middle_bottom $edge $middle_top
+    rail nsd [expr {-$edge}] $vdd_bottom $edge $vdd_top
+    foreach x [list [expr {-$edge + 0.15}] [expr {$edge - 0.15}]] {
+        rect m1 [expr {$x - 0.15}] $vss_bottom [expr {$x + 0.15}] $middle_top
+    }
+    rect nwell [expr {-$edge}] $::dtsec::well_bottom $edge [expr {$vdd_top + 0.185}]
+
+    # ports in the schematic's order
+    set clock_y [lindex $feeder_y 1]
+    set r_x [expr {$half + $::dtsec::r_x}]
+    pin clkp m4 [expr {-$edge + 0.4}] $clock_y
+    pin clkn m4 [expr {$edge - 0.4}] $clock_y
+    pin vcs0 m3 [lindex $vcs_x 0] 0.3
+    pin vcs1 m3 [lindex $vcs_x 1] 0.3
+    pin r0 m2 [expr {-$r_x}] [expr {$vdd_top - 0.3}]
+    pin r1 m2 $r_x [expr {$vdd_top - 0.3}]
+    pin vdd m1 0 [expr {($vdd_bottom + $vdd_top) / 2.0}]
+    pin vss m1 0 [expr {($vss_bottom + $vss_top) / 2.0}]
+}
 
 # dtbg: the PMOS unit sources form one common-centroid array of 9 x 32
 # two-unit cells, ringed by dummy cells. Below it, one switch slice for each
@@ -1269,7 +1489,7 @@ proc dtbg::draw {} {
 
 # cells and output folder, LAYOUT_CELLS and LAYOUT_DIR when set
 set directory [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "nonoverlap dtsec dtbg"}]
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "nonoverlap dtsec_pair dtbg"}]
 
 # Magic exits 0 after an uncaught script error, so errors leave with exit 1.
 if {[catch {

@@ -15,9 +15,8 @@ Xbias ibias
 + trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62
 + vcs0 vcs1 vdd vss dtbg
 
-* clock converters, channel 1 on the swapped clock
-Xconvert0 clkp clkn vcs0 r0 vdd vss dtsec
-Xconvert1 clkn clkp vcs1 r1 vdd vss dtsec
+* clock converters
+Xconverters clkp clkn vcs0 vcs1 r0 r1 vdd vss dtsec_pair
 
 * switch drives
 Xgap r0 r1 phi0 phi1 vdd vss nonoverlap

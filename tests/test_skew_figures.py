@@ -63,7 +63,7 @@ def converter_record(skews=(1e-12, 3e-12), delays=(0.0, 0.0, 0.0), slopes=(0.8, 
         run[f"v(xdut.xchannel{channel}.xswitchp.gate)"] = pulse_points(gate, 0.0, 2.6)
         run[f"v(xdut.r{channel})"] = pulse_points(r, 0.0, 1.8)
         run[f"v(phi{channel})"] = pulse_points(phi, 0.0, 1.8)
-        run[f"v(xdut.xconvert{channel}.first)"] = pulse_points(trip, 1.8, 0.0)
+        run[f"v(xdut.xconverters.xconvert{channel}_first)"] = pulse_points(trip, 1.8, 0.0)
         fall = slopes[channel] * 1e9
         starved, tail = [(0, 1.0)], [(0, 0.5)]
         for moment in trip:
@@ -72,9 +72,9 @@ def converter_record(skews=(1e-12, 3e-12), delays=(0.0, 0.0, 0.0), slopes=(0.8, 
                         (moment + 4e-9, 0.32 - fall * 100e-12), (moment + 4.1e-9, 1.0)]
             tail += [(moment - 60e-12, 0.5), (moment - 50e-12, tails[channel]),
                      (moment + 50e-12, tails[channel]), (moment + 60e-12, 0.5)]
-        run[f"v(xdut.xconvert{channel}.starved)"] = starved
-        run[f"v(xdut.xconvert{channel}.tail)"] = tail
-        run[f"v(xdut.xconvert{channel}.deg)"] = [(0, deg[channel])]
+        run[f"v(xdut.xconverters.xconvert{channel}_starved)"] = starved
+        run[f"v(xdut.xconverters.xconvert{channel}_tail)"] = tail
+        run[f"v(xdut.xconverters.xconvert{channel}_deg)"] = [(0, deg[channel])]
         run[f"v(xdut.vcs{channel})"] = [(0, vcs[channel])]
     for name, points in run.items():
         if name != "time":
@@ -117,7 +117,7 @@ def test_a_missing_sample_in_the_window_fails(channel):
 
 def test_a_missing_vector_fails():
     run = converter_record()
-    del run["v(xdut.xconvert1.tail)"]
+    del run["v(xdut.xconverters.xconvert1_tail)"]
     with pytest.raises(edges.EdgeError):
         skew_post.figures(run, 1.8)
 

@@ -5,7 +5,7 @@ import os
 
 import pya
 
-CELLS = ["dtbg", "dtsec", "nonoverlap"]
+CELLS = ["dtbg", "dtsec_pair", "nonoverlap"]
 GAP_UM = 8.0
 PIXELS = (1400, 760)
 

@@ -30,7 +30,7 @@ CONSTANTS = {"nfet_01v8": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
 
 # (cell file, instance path, devices, twin in channel 0)
 GROUPS = [
-    ("dtsec", "xdut.xconvert1", None, True),
+    ("dtsec", "xdut.xconverters.xconvert1", None, True),
     ("dtbg", "xdut.xbias", ["xmrep1", "xrrep1", "xmbase1", "xmu0", "xmrep0", "xrrep0", "xmbase0",
                             "xmmid0"], False),
     ("nonoverlap", "xdut.xgap", ["xp1r", "xp1e", "xn1r", "xn1e", "xp1b", "xn1b"], True),
