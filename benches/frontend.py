@@ -19,9 +19,13 @@ TONE = 45e6
 CODE = 32
 SETTLE = 5
 CYCLES = 100
-PRERUN = 10
+PRERUN = 4
 SEARCH = 3
 INJECT = 10e-12
+SEARCH_TOLERANCE = 0.5e-12
+# first guess of the MIM side, um, from the sides found at ss and ff
+FIRST_SIDE = 4.46
+SIDE_PER_VOLT = 4.33
 GRID_DEG = 9.0
 TARGET_DEG = 4.5
 # Tolerances from the convergence check: the normal run (reltol 3e-5, 100 ps step)
@@ -51,14 +55,13 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(name, vdd, phase_deg, cycles, inject_net=None, inject_side=0.0):
+def deck(name, vdd, phase_deg, cycles, injections=None):
+    """injections maps a clock net to the side of the MIM square that loads it."""
     root = pathlib.Path.cwd()
     trim = "\n".join(f"Vtrim{k} trim{k} 0 {vdd if k < CODE else 0}" for k in range(63))
     ports = " ".join(f"trim{k}" for k in range(63))
-    injection = ""
-    if inject_net:
-        injection = (f"XCINJ {inject_net} 0 sky130_fd_pr__cap_mim_m3_1 "
-                     f"w={inject_side:.4f} l={inject_side:.4f} mult=1")
+    injection = "\n".join(f"XCINJ{net} {net} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.4f} l={side:.4f} mult=1"
+                          for net, side in (injections or {}).items())
     stop = (SETTLE + cycles + 1) * PERIOD
     edge = 50e-12 / 0.6
     return f"""frontend {name}
@@ -124,28 +127,34 @@ def analyse(run, vdd, cycles):
     return frontend.analyse(run, vdd, SETTLE * PERIOD, PERIOD, cycles)
 
 
-def search_side(workdir, vdd, phase_deg, net, channel, reference):
-    """Secant search on the MIM side length for a 10 ps later edge on one channel."""
-    def error(side):
-        run = simulate(workdir, f"search_{net}_{side:.3f}".replace(".", "p"),
-                       deck(f"search_{net}_{side:.3f}".replace(".", "p"), vdd, phase_deg, SEARCH,
-                            net, side))
-        later = analyse(run, vdd, SEARCH)[channel]["instants"] - reference[channel]["instants"]
-        return float(np.mean(later)) - INJECT
+def search_sides(workdir, vdd, reference):
+    """Secant search on the MIM side lengths for 10 ps later edges on both channels.
 
-    area = [0.0, 25.0]
-    miss = [-INJECT, error(5.0)]
-    for _ in range(5):
-        if abs(miss[-1]) < 0.2e-12:
-            return math.sqrt(area[-1])
-        slope = (miss[-1] - miss[-2]) / (area[-1] - area[-2])
-        if slope <= 0:
-            raise BenchError(f"injection on {net} does not delay the edge")
-        area.append(max(area[-1] - miss[-1] / slope, 1.0))
-        miss.append(error(math.sqrt(area[-1])))
-    if abs(miss[-1]) < 0.2e-12:
-        return math.sqrt(area[-1])
-    raise BenchError(f"secant search on {net} ended {miss[-1] * 1e12:.2f} ps from 10 ps")
+    Each search run loads phi1 and phi0 together; each capacitor delays the falling
+    edge of its own channel, and the first guess follows the supply.
+    """
+    channels = {"phi0": 0, "phi1": 1}
+    guess = FIRST_SIDE + SIDE_PER_VOLT * (vdd - 1.8)
+    area = {net: [0.0, guess ** 2] for net in channels}
+    miss = {net: [-INJECT] for net in channels}
+    for attempt in range(6):
+        sides = {net: math.sqrt(area[net][-1]) for net in channels}
+        name = f"search_{attempt}"
+        result = analyse(simulate(workdir, name, deck(name, vdd, 0.0, SEARCH, sides)), vdd, SEARCH)
+        for net, channel in channels.items():
+            later = result[channel]["instants"] - reference[channel]["instants"]
+            miss[net].append(float(np.mean(later)) - INJECT)
+        print(f"# search {attempt}: " + ", ".join(
+            f"{net} side {sides[net]:.3f} um, {miss[net][-1] * 1e12:+.2f} ps" for net in channels))
+        if all(abs(miss[net][-1]) < SEARCH_TOLERANCE for net in channels):
+            return sides
+        for net in channels:
+            slope = (miss[net][-1] - miss[net][-2]) / (area[net][-1] - area[net][-2])
+            if slope <= 0:
+                raise BenchError(f"injection on {net} does not delay the edge")
+            area[net].append(max(area[net][-1] - miss[net][-1] / slope, 1.0))
+    raise BenchError("secant search ended " + ", ".join(
+        f"{net} {miss[net][-1] * 1e12:+.2f} ps" for net in channels) + " from 10 ps")
 
 
 def main():
@@ -160,18 +169,14 @@ def main():
 
     # injection sizing, against the first cycles of the pre-run, at its phase
     reference = analyse(prerun, vdd, SEARCH)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        late1 = pool.submit(search_side, workdir, vdd, 0.0, "phi1", 1, reference)
-        late0 = pool.submit(search_side, workdir, vdd, 0.0, "phi0", 0, reference)
-        sides = {"phi1": late1.result(), "phi0": late0.result()}
+    sides = search_sides(workdir, vdd, reference)
 
     # three long runs
-    runs = {"none": ("none", None, 0.0), "phi1": ("phi1", "phi1", sides["phi1"]),
-            "phi0": ("phi0", "phi0", sides["phi0"])}
+    runs = {"none": None, "phi1": {"phi1": sides["phi1"]}, "phi0": {"phi0": sides["phi0"]}}
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {key: pool.submit(simulate, workdir, f"long_{name}",
-                                    deck(f"long_{name}", vdd, phase_deg, CYCLES, net, side))
-                   for key, (name, net, side) in runs.items()}
+        futures = {key: pool.submit(simulate, workdir, f"long_{key}",
+                                    deck(f"long_{key}", vdd, phase_deg, CYCLES, injection))
+                   for key, injection in runs.items()}
         results = {key: analyse(future.result(), vdd, CYCLES) for key, future in futures.items()}
 
     moved = {key: results[key] for key in ("phi1", "phi0")}
