@@ -12,34 +12,50 @@ CODES = 64
 MID = 32
 PERIOD = 10e-9
 WINDOW = (50e-9, 690e-9)
+# the abbtrim at each code, and its copy one code ahead
 GATE = ("v(xdut.xchannel0.xswitchp.gate)", "v(xdut.xchannel1.xswitchp.gate)")
+NEXT = ("v(xnext.xchannel0.xswitchp.gate)", "v(xnext.xchannel1.xswitchp.gate)")
+
+
+def copy_instants(time_axis, run, gates, vdd, count):
+    """Channel 1 sampling instants in the window against channel 0, less half a period.
+
+    Each channel 1 sample is taken against the channel 0 sample before it, so a
+    drift common to both channels drops out.
+    """
+    samples = [edges.half_swing_falls(time_axis, run[gate], detect=vdd / 2, settle=150e-12)
+               for gate in gates]
+    later = samples[1][(samples[1] >= WINDOW[0]) & (samples[1] < WINDOW[1])]
+    if later.size != count:
+        raise edges.EdgeError(f"{later.size} channel 1 samples of {gates[1]} for {count} codes")
+    return later - edges.preceding(later, samples[0], PERIOD) - PERIOD / 2
 
 
 def instants(path, vdd):
-    """Channel 1 sampling instant at each code against channel 0, and the smallest gap.
+    """Instants at codes 0 to 63, steps to the next code, and the smallest gap.
 
-    Each channel 1 sample is taken against the channel 0 sample before it, less half
-    a period, so a drift common to both channels drops out.
+    Each step is the copy at one code less the copy one code ahead in the same
+    period, so both readings share the simulator's time points.
     """
-    run = waves.read_wrdata(path, required=("v(phi0)", "v(phi1)") + GATE)
+    run = waves.read_wrdata(path, required=("v(phi0)", "v(phi1)") + GATE + NEXT)
     time_axis = run["time"]
-    samples = [edges.half_swing_falls(time_axis, run[gate], detect=vdd / 2, settle=150e-12)
-               for gate in GATE]
-    later = samples[1][(samples[1] >= WINDOW[0]) & (samples[1] < WINDOW[1])]
-    if later.size != CODES:
-        raise edges.EdgeError(f"{path}: {later.size} channel 1 samples for {CODES} codes")
-    earlier = edges.preceding(later, samples[0], PERIOD)
+    try:
+        moments = copy_instants(time_axis, run, GATE, vdd, CODES)
+        ahead = copy_instants(time_axis, run, NEXT, vdd, CODES)
+    except edges.EdgeError as error:
+        raise edges.EdgeError(f"{path}: {error}") from error
     gap = edges.smallest_phase_gap(time_axis, run["v(phi0)"], run["v(phi1)"], vdd / 2, *WINDOW,
                                    PERIOD)
-    return later - earlier - PERIOD / 2, gap
+    return moments, moments[:-1] - ahead[:-1], gap
 
 
-def figures(moments):
+def figures(moments, steps):
     """Steps and ranges signed in the trim direction: a higher code samples earlier."""
     moments = np.asarray(moments)
-    if moments.size != CODES:
-        raise ValueError(f"need {CODES} codes, got {moments.size}")
-    steps = moments[:-1] - moments[1:]
+    steps = np.asarray(steps)
+    if moments.size != CODES or steps.size != CODES - 1:
+        raise ValueError(f"need {CODES} codes and {CODES - 1} steps, got {moments.size} and "
+                         f"{steps.size}")
     return {
         "step_min_ps": steps.min() * 1e12,
         "step_max_ps": steps.max() * 1e12,
@@ -49,8 +65,8 @@ def figures(moments):
 
 
 def main(folder, vdd):
-    moments, gap = instants(folder / "trim.txt", vdd)
-    for name, value in figures(moments).items():
+    moments, steps, gap = instants(folder / "trim.txt", vdd)
+    for name, value in figures(moments, steps).items():
         print(f"{name} = {value:.4f}")
     print(f"nonoverlap_ps = {gap * 1e12:.2f}")
 

@@ -22,10 +22,10 @@ from measure import held, sine, waves  # noqa: E402
 def trim_curves(spec, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
     for point, vdd in (("ss_temp_-40", 1.62), ("tt_temp_27", 1.8), ("ff_temp_125", 1.98)):
-        moments, _ = trim_post.instants(spec / "trim" / point / "trim.txt", vdd)
+        moments, steps, _ = trim_post.instants(spec / "trim" / point / "trim.txt", vdd)
         moved = (moments[trim_post.MID] - moments) * 1e12
         left.plot(np.arange(trim_post.CODES), moved, label=point.replace("_temp_", ", ") + " C")
-        right.plot(np.arange(1, trim_post.CODES), -np.diff(moments) * 1e12, ".", markersize=3)
+        right.plot(np.arange(1, trim_post.CODES), steps * 1e12, ".", markersize=3)
     left.set_xlabel("trim code")
     left.set_ylabel("sampling instant earlier than code 32 (ps)")
     left.legend(fontsize=7)
