@@ -65,13 +65,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R11
      - Trim bench at tt: an up-step from a unit parked at 0.73 V dumped charge into the degeneration node, and the first step read 2.06 ps where 1.31 ps was settled.
      - serious
-     - Complementary steering into vcs1 or a park node (R24). The bench reads each code one period after its step, against channel 0's sample before it.
-     - Each step one period after it was taken agrees with separate static runs within 0.02 ps at codes 0 to 3 and 31 to 33 (tt), 0 to 1 (ff) and 62 to 63 (ss); development runs recorded in the design notes.
+     - Complementary steering into vcs1 or a park node (R24). The bench reads each code one period after its step, against channel 0's sample before it, and reads each step between two copies of the abbtrim one code apart in the same period.
+     - Each step one period after it was taken agrees with separate static runs within 0.02 ps at codes 0 to 3 and 31 to 33 (tt), 0 to 1 (ff) and 62 to 63 (ss); development runs recorded in the design notes. On the extracted core the two-copy steps at codes 5 to 7 at ss, -40 C read 1.65 to 1.69 ps against 1.68 to 1.71 ps static.
    * - R12
      - Clock feedthrough on vcs0 and vcs1: about 60 mV of ripple, cancelled only by the symmetry of the two nodes, so 1 fF of uneven coupling would give about 4 ps.
      - serious once drawn
-     - No decoupling capacitor; vcs now carries about 1.3 pF of tail gates, so the same coupling moves the skew by about 1 ps. The layout draws vcs0 and vcs1 as a symmetric shielded pair.
-     - The clock-path block bench prints ``ripple1_mv`` at every corner (``make blocks``). The ``trimcore`` bench prints ``mid_skew_ps`` at code 32 without mismatch: -0.042 ps on the drawn and extracted core against -0.055 ps on the schematic at tt (development runs).
+     - No decoupling capacitor; vcs now carries about 1.3 pF of tail gates, so the same coupling moves the skew by about 1 ps. The layout draws vcs0 and vcs1 as a symmetric shielded pair, and both converters as mirror images in one cell, dtsec_pair, with equal wiring on each net within 0.13 fF.
+     - The clock-path block bench prints ``ripple1_mv`` at every corner (``make blocks``). The ``trimcore`` bench prints ``mid_skew_ps`` at code 32 without mismatch: -0.111 ps on the drawn and extracted core against -0.055 ps on the schematic at tt (development runs).
    * - R13
      - The step followed gm R / (1 + gm R) and so the resistor corner: 0.58 ps at the slow crossing and about 2 ps at the fast one (estimates).
      - serious

@@ -17,13 +17,14 @@ The technique follows the thesis "Mixed-signal clock-skew calibration in time-in
 |---|---|---|
 | `dtbg` | spice/dtbg.spice | Bias generator. A PMOS mirror from `ibias` feeds two replicas of the converter tail, each a tail unit with its res_high_po resistor. The trim side carries a base source plus the 63 unit sources, each steered by a complementary pair of PMOS switches into vcs1 or into a park node near the same potential; the mid side carries the base plus 32 units. |
 | `dtsec` | spice/dtsec.spice | Current-starved differential-to-single-ended clock converter with a degenerated tail at three times its dtbg branch. The starved node's fall is the sampling edge, and a balanced first stage trips on its straight part. |
+| `dtsec_pair` | spice/dtsec_pair.spice | Both converters, channel 1's on the swapped clock, drawn as one cell. |
 | `nonoverlap` | spice/nonoverlap.spice | Holds each channel's switch off until the other has opened. The sampling edge passes one gate whose side input is static. |
 | `bootstrap_switch` | spice/bootstrap_switch.spice | Bootstrapped NMOS sampling switch. |
 | `sign_comparator` | spice/sign_comparator.spice | StrongARM comparator and SR latch, clocked by its channel's switch drive, delayed and inverted. |
 | `channel` | spice/channel.spice | Two switches, two 1 pF cap_mim_m3_1 hold capacitors and one comparator. |
 | `abbtrim` | spice/abbtrim.spice | The front end, with estimated wire loads on the nets between blocks. |
 
-The trim core (`dtbg`, `dtsec` and `nonoverlap`, each a cell of its own) is drawn in Magic by layout/trimcore.tcl, and the benches simulate its extracted netlist; the two converters are not yet drawn together as one mirrored pair. The detector logic and the real-number model of the calibration loop are not built yet. signoff/pending lists every part and row that is still open.
+The trim core (`dtbg`, `dtsec_pair` with both converters, and `nonoverlap`, each a cell of its own) is drawn in Magic by layout/trimcore.tcl, and the benches simulate its extracted netlist. The detector logic and the real-number model of the calibration loop are not built yet. signoff/pending lists every part and row that is still open.
 
 The detector, `skew_detector`, will hold the word in three cases besides normal tracking, because the sign detector has blind spots. A rate guard holds it when the threshold is reached faster than any skew inside the range can cause (a tone coherent with the clock on a short raster). It restores the starting word and holds when several steps in one direction do not reduce the accumulation rate (coherent tones on long rasters, such as 5.1 MHz, which is 51/2000 of 200 MS/s). And it restores the earlier word and holds when threshold crossings come faster while the word moves the way they command, which is how comparator offsets that reverse the update show up (a 1 MHz tone at 0.16 V peak with offsets of +5 and -5 mV).
 

@@ -2,7 +2,7 @@
 
 Abbtrim is a two-channel time-interleaved track-and-hold front end in SKY130. The channels sample a shared differential input at 100 MS/s each, on opposite crossings of a 100 MHz clock, and channel 1's sampling instant is trimmed by a 63-unit thermometer word. Each channel has a sign comparator whose decisions feed the skew-calibration loop. The loop's logic is not part of this release.
 
-All figures are from ngspice simulations with the kit's models, from the CI run named in the README, unless a line names another run. The source column says which netlist: "extracted" is the drawn trim core (dtbg, the dtsec cell in both converters, nonoverlap) with its wiring capacitance, together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Trim and HD3 figures are also taken at -40, 27 and 125 C at each corner.
+All figures are from ngspice simulations with the kit's models, from the CI run named in the README, unless a line names another run. The source column says which netlist: "extracted" is the drawn trim core (dtbg, dtsec_pair with both converters, nonoverlap) with its wiring capacitance, together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Trim and HD3 figures are also taken at -40, 27 and 125 C at each corner.
 
 ## Operating conditions
 
@@ -50,7 +50,7 @@ Held values of both channels for a 45 MHz tone placed 4.5 degrees from the zero 
 
 The plots are drawn by tools/plot_datasheet.py (`make plots`) from the signoff run folders.
 
-The drawn trim core (layout/trimcore.tcl, drawn by `make layout`, picture by `make layout-plot`): dtbg with its common-centroid unit array and its replica row (left), one dtsec, symmetric about its own axis with its tail units interleaved with their resistors and its input pair drawn ABBA (middle), and nonoverlap (right):
+The drawn trim core (layout/trimcore.tcl, drawn by `make layout`, picture by `make layout-plot`): dtbg with its common-centroid unit array and its replica row (left), dtsec_pair (middle) and nonoverlap (right). In dtsec_pair the two converters are mirror images about its axis: their tail units and resistors are interleaved in one row with both centroids on the axis, and their input pairs form a cross-coupled quad of two rows. The mirror loads are not interleaved; each sits over the quad in its own converter's half.
 
 ![trim core layout](plots/trimcore_layout.png)
 

@@ -69,7 +69,9 @@ The attempts are numbered on from the four of the first cut (6.91, 8.74, 6.70 an
 
 **Steps read one period after the step.** The bench steps the word half a nanosecond after channel 1 samples and reads the next sample. In development runs on the schematic clock path at reltol 1e-5 (with an earlier netlist of the switch and comparator as the load), against separate runs held at the old and the new code from the operating point, the step read one period after it agrees within 0.002 ps (tt, 0 to 1), 0.007 ps (tt, 1 to 2), 0.001 ps (tt, 2 to 3), 0.001 ps (tt, 31 to 32), 0.003 ps (tt, 32 to 33), 0.002 ps (ff, 0 to 1) and 0.02 ps (ss, 62 to 63), the last set by the switch start-up still drifting at 63 ns.
 
-**Steps on the extracted core scatter.** The CI run of commit f166f31 reads the extracted core's steps at ss, -40 C as 1.51, 1.73, 1.60, 1.65, 1.83, 1.55, 1.92 ps for codes 0 to 7, where the schematic's run gave 1.52 to 1.61 ps; its largest step, 1.92 ps, is one of these. Static runs of the extracted core at reltol 1e-5, held at codes 5, 6 and 7 (development runs with the present switch and comparator), give 1.68 to 1.71 ps for both steps, and the step read one period after it agrees with them within 0.005 ps there. So the core settles within a period. The trim bench's convergence check, made only on the schematic, fails on the extracted netlist: at ss, -40 C with half the reltol and time step (1.5e-5, 50 ps; development run, 590 CPU-seconds) the steps of codes 0 to 9 read 1.59 to 1.74 ps, step_max moves from 1.921 to 1.736 ps and step_min from 0.922 to 0.982 ps, against a tenth of a margin of 0.008 ps. The rows are met at both tolerances, and the coarse run widens both extremes. Not yet mended: the bench keeps 3e-5 in CI, and the pending list holds the check.
+**Steps on the extracted core scatter.** The CI run of commit f166f31 reads the extracted core's steps at ss, -40 C as 1.51, 1.73, 1.60, 1.65, 1.83, 1.55, 1.92 ps for codes 0 to 7, where the schematic's run gave 1.52 to 1.61 ps; its largest step, 1.92 ps, is one of these. Static runs of the extracted core at reltol 1e-5, held at codes 5, 6 and 7 (development runs with the present switch and comparator), give 1.68 to 1.71 ps for both steps, and the step read one period after it agrees with them within 0.005 ps there. So the core settles within a period. The trim bench's convergence check, made only on the schematic, fails on the extracted netlist: at ss, -40 C with half the reltol and time step (1.5e-5, 50 ps; development run, 590 CPU-seconds) the steps of codes 0 to 9 read 1.59 to 1.74 ps, step_max moves from 1.921 to 1.736 ps and step_min from 0.922 to 0.982 ps, against a tenth of a margin of 0.008 ps. The rows are met at both tolerances, and the coarse run widens both extremes. A third run at 7.5e-6 and 25 ps gave 1.707 and 0.970 ps, still 0.03 ps from the run at 1.5e-5.
+
+**Two copies on one time grid.** The scatter comes from the simulator, not the circuit. Each period of the run falls on its own time points, and channel 0's period alone jitters by 0.074 ps at 3e-5 and 0.043 ps at 1.5e-5. We now run a second abbtrim one code ahead of the first, with its own bias and source resistors, and read each step between the two copies in the same period, where both share the time points. At ss, -40 C on the extracted core (development runs, with the converters still drawn as two dtsec cells) the steps then fall smoothly from 1.76 ps at code 0 to 0.99 ps at code 62, with 0.008 ps of scatter from one code to the next at 3e-5 and 0.021 ps at 1e-4, and codes 5 to 7 read 1.65 to 1.69 ps against 1.68 to 1.71 ps in the static runs. At 1e-4 and 100 ps against 5e-5 and 50 ps, step_max moves from 1.760 to 1.776 ps (a tenth of its margin is 0.024 ps), step_min from 0.958 to 0.971 ps (0.036 ps), and the ranges by 0.38 and 0.19 ps (1.5 and 2.8 ps), so the bench runs at 1e-4. The check was made again with the converters drawn as dtsec_pair, whose starved nodes carry a little more wiring: step_max 1.851 against 1.862 ps (0.015 ps allowed), step_min 1.054 against 1.030 ps (0.045 ps allowed), the ranges 37.75 against 37.43 ps and 51.45 against 51.92 ps (development runs at ss, -40 C). The copy doubles the cost of each time point and 1e-4 takes a third fewer points: 977 to 1061 CPU-seconds at ss, -40 C against 738 for the single copy at 3e-5, on a shared machine.
 
 **Edge crossings between simulator points.** A straight line between two accepted points cuts the bend of a fast edge, and the steps scattered by 0.026 ps rms between runs at 3e-5 and 1.5e-5, which made step_max move by 0.053 ps against a tenth of its margin of 0.047 ps. The half-swing crossing now lies on the cubic through the four points around it; the same two runs then differ by 0.036 ps in step_max and 0.0002 ps in step_min.
 
@@ -156,7 +158,7 @@ The frontend failed the check at 1e-4 (0.185 ps against 0.18 ps) and runs at 3e-
 
 **Charge tolerance, tried and refused.** A charge tolerance of 1e-13 C (ten times the default) halved the frontend's CPU time (21.8 against 38.3 CPU-minutes at tt, development runs) and passed its check at tt on the schematic: shift errors 0.176 and 0.104 ps against 0.196 and 0.200 ps. On the extracted core, whose wiring adds many small node capacitances, the same setting in the CI run of commit ad8874e gave injected shifts of 9.45 to 10.35 ps and shift errors up to 1.41 ps (ss), where the default gives 9.96 and 10.08 ps and 0.08 and 0.10 ps at ss (development run, extracted). It also moved single skew seeds by up to 1.06 ps and made the trim bench's smallest step at tt negative (-0.33 ps), because those read absolute edge times; 3e-14 C and a truncation factor of 14 (trtol) still moved skew seeds by 0.3 to 0.35 ps. Every bench keeps the default 1e-14 C.
 
-## Trim core layout (dtbg, dtsec, nonoverlap)
+## Trim core layout (dtbg, dtsec_pair, nonoverlap)
 
 layout/trimcore.tcl draws the three cells from the kit's device generators; `make layout` writes their GDS and `make merged` extracts them with capacitance.
 
@@ -171,6 +173,10 @@ layout/trimcore.tcl draws the three cells from the kit's device generators; `mak
 **Dummies in the comparison.** A dummy unit drops out of the LVS comparison only when its gate is on vdd as well as its other terminals, so the units' gate strips leave the dummies out.
 
 **What the wiring moves.** On the drawn core the step at mid code is 1.183 ps against 1.102 ps on the schematic (trimcore bench, tt), and the largest step at tt is 1.767 ps against 1.529 ps (trim bench), most of it the wiring on the starved nodes (188 fF of wiring in dtsec). At ss, -40 C the extracted largest step is 1.921 ps, 4% inside the 2.0 ps limit (CI run of commit f166f31, which prints it at all nine points).
+
+**Converters drawn apart.** Each dtsec was first a cell of its own, symmetric about its own axis, so a gradient across the core reached the two converters differently. dtsec_pair now holds both, with their tail units and resistors interleaved in one row and their input pairs in a cross-coupled quad of two rows, each pair's centroid on the cell's axis. The mirror loads are not interleaved; each sits over the quad in its converter's half, because a second mirror row and its crossings did not fit beside the quad's.
+
+**Uneven wiring in the first pair.** The first drawing of the pair placed converter 1's input pair whole in the middle of the row and split converter 0's across its ends, joined on metal4. Extraction gave converter 0's starved node 1.25 fF more than converter 1's and the clocks coupled onto the two starved nodes unevenly by 0.38 fF; at a ramp of about 3 mV/ps that is a systematic skew of the order of a picosecond. Converter 0 is now the mirror image of converter 1 about the axis, and the tracks that must cross from one half to the other change places there. Per net the converters now differ by at most 0.13 fF (diode), and each converter's own clock couples onto its nodes within 0.015 fF of the other's. The trimcore bench reads a skew at code 32 without mismatch of -0.111 ps at tt, and a step at mid code of 1.265, 1.384 and 1.282 ps at tt, ss and ff (development run of signoff/trimcore.toml).
 
 ## Corners where the ranges cross
 
@@ -199,4 +205,7 @@ Every block works at both crossings. The switch's overstress is worst at fast_co
   1. Device bypass: 13% less on a frontend deck, and hd3 16.2 and skew 14.4 CPU-minutes in the CI run of commit 2e844bc with it against 30.8 and 21.2 in the CI run of commit ad8874e without it; skew seeds within 0.015 ps. Refused, because it gave a false operating point at ff, -40 C (see Convergence).
   2. A charge tolerance of 1e-13 C: half the frontend's time and 63% less on a trim point; refused, because on the extracted core the frontend's shift error reached 1.41 ps and the trim and skew benches broke (see Convergence).
   3. A truncation factor of 14 (trtol) or a charge tolerance of 3e-14 C: 13 to 20% less; refused, because single skew seeds moved by 0.3 to 0.35 ps, the whole of a tenth of that bench's margin.
+  4. A reltol of 1e-4 in the frontend, about a quarter less time: refused, because at ss on the extracted core the shift error read 0.79 and 0.71 ps against 0.04 and 0.07 ps at 5e-5 (development runs), a move of 0.65 to 0.75 ps against a tenth of its margin of 0.12 ps.
+- The frontend's injection search now loads both clock nets in one run and starts from a first guess that follows the supply, so at tt it ends after one run of six cycles where it took four, and the pre-run is four cycles long in place of ten. That takes about 9% of the frontend's time points.
+- The trim bench's second copy (see Trim bench) costs about 40% more than the single copy at 3e-5, which its convergence check needs.
 - What is left would change the benches rather than the simulator: fewer cycles than the specification's 100 in the frontend, or a clock path without its real loads in the trim bench. Neither is taken.
