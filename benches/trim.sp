@@ -159,9 +159,9 @@ Vinputn inputn_source 0 0.75
 Rinputp inputp_source inp 50
 Rinputn inputn_source inn 50
 
-* reltol 1e-4, checked against half the reltol and time step at ss, -40 C. Device bypass
+* reltol 3e-5, because the steps at ff, -40 C scatter by 0.04 ps at 1e-4. Device bypass
 * is left off, because it gave a false operating point at ff, -40 C, with vcs near the supply.
-.option noinit klu reltol=1e-4
+.option noinit klu reltol=3e-5
 .control
 set num_threads=1
 set wr_singlescale

@@ -594,9 +594,9 @@ proc dtsec::stages {} {
 # tail row. Each row holds an 8-finger half-block of each converter,
 # converter 0 west in the lower row and east in the upper row, so both
 # centroids lie on the axis midway between the rows. Each half has its
-# converter's mirror load over the quad and its first stage, output
-# inverter and starved node capacitor further out. The upper half-blocks
-# carry their diode and starved nets across the axis on track pairs that
+# converter's mirror load over the quad and its first stage and output
+# inverter further out. The upper half-blocks carry their diode and
+# starved nets across the axis on track pairs that
 # change places there, and their tail down to the tail track their
 # converter has in that half. The clock feeders run on metal4 below,
 # between and above the pair rows, each split at the axis. The middle one
@@ -643,9 +643,6 @@ namespace eval dtsec_pair {
     variable join_x 5.0
     variable clock_x 0.5
     variable spine_x 1.3
-
-    # starved node capacitor, local to each half
-    variable cap {17.5 38.0}
 
     namespace import ::layout::*
 }
@@ -850,10 +847,10 @@ proc dtsec_pair::input_pair {row} {
     via2 $tail_x $track
 }
 
-# One converter's lower half-block, mirror load, stages and capacitor, and
+# One converter's lower half-block, mirror load and stages, and
 # the other converter's upper half-block, drawn in its own half
 proc dtsec_pair::converter {index} {
-    namespace upvar ::dtsec_pair half half cap cap
+    namespace upvar ::dtsec_pair half half
     set ::layout::side [expr {$index == 1 ? 1 : -1}]
     set ::layout::shift $half
     set ::layout::suffix _$index
@@ -861,20 +858,6 @@ proc dtsec_pair::converter {index} {
     input_pair 0
     ::dtsec::mirror
     ::dtsec::stages
-
-    # starved node capacitor, its top plate from the starved riser on metal4
-    lassign $cap cap_x cap_y
-    device sky130_fd_pr__cap_mim_m3_1 XCS $cap_x $cap_y w 3 l 3
-    set plate_x [expr {$cap_x - 0.73}]
-    set link_y [expr {$::dtsec::mirror_y - 1.0}]
-    set starved_x $::dtsec::starved_x
-    via3 $starved_x $link_y
-    wire m4 0.5 $starved_x $link_y $plate_x $link_y $plate_x $cap_y
-
-    # its bottom plate to the middle rail
-    set middle_y [expr {[::tcl::mathop::+ {*}$::dtsec::middle_rail] / 2.0}]
-    wire m3 0.4 $cap_x [expr {$cap_y - 1.5}] $cap_x $middle_y
-    stack $cap_x $middle_y
 
     # the other converter's upper half-block
     set ::layout::suffix _[expr {1 - $index}]

@@ -20,11 +20,6 @@ XML2 starved diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5
 XMT tail vcs deg vss sky130_fd_pr__nfet_01v8 w=47 l=0.8 nf=4 m=3 mult=3 ad=6.815 as=10.2225 pd=48.16 ps=72.24
 XRT deg vss vss sky130_fd_pr__res_high_po w=5.73 l=10.2 m=3 mult=3
 
-* starved node
-* 3 x 3 um, about 20 fF: with the first stage gate it sets the ramp for a range of
-* about 30 ps above mid code
-XCS starved vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
-
 * first stage
 * 80/0.15 p and 14/0.15 n: trips near 0.8 V at tt, where the starved node falls at
 * 3 mV/ps with the pair saturated. The trip stays between 0.48 and 1.07 V over the
