@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Clock feedthrough on vcs0 and vcs1: about 60 mV of ripple, cancelled only by the symmetry of the two nodes, so 1 fF of uneven coupling would give about 4 ps.
      - serious once drawn
      - No decoupling capacitor; vcs now carries about 1.3 pF of tail gates, so the same coupling moves the skew by about 1 ps. The layout draws vcs0 and vcs1 as a symmetric shielded pair, and both converters as mirror images in one cell, dtsec_pair, with equal wiring on each net within 0.13 fF.
-     - The clock-path block bench prints ``ripple1_mv`` at every corner (``make blocks``). The ``trimcore`` bench prints ``mid_skew_ps`` at code 32 without mismatch: -0.111 ps on the drawn and extracted core against -0.055 ps on the schematic at tt (development runs).
+     - The clock-path block bench prints ``ripple1_mv`` at every corner (``make blocks``). The ``trimcore`` bench prints ``mid_skew_ps`` at code 32 without mismatch: -0.131 ps on the drawn and extracted core at tt (CI run of commit cd8058b), against -0.055 ps on the schematic with the earlier starved-node capacitor (development run).
    * - R13
      - The step followed gm R / (1 + gm R) and so the resistor corner: 0.58 ps at the slow crossing and about 2 ps at the fast one (estimates).
      - serious

@@ -43,30 +43,30 @@ The detector, `skew_detector`, will hold the word in three cases besides normal 
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 91aded0 (`make test`, 21 December 2026), which ended SIGNOFF OPEN for abbtrim (every miss on the pending list) and SIGNOFF PASS for trimcore. The source column says which netlist made the figure: "extracted" is the drawn trim core with its wiring capacitance (merged by tools/merge_parallel.py) together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. signoff labels every abbtrim row "on the schematic" because the switches and comparators have no layout. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
+Every figure below comes from the CI run on a clean clone of commit cd8058b (`make test`, 21 December 2026), which ended SIGNOFF OPEN for abbtrim (every miss on the pending list) and SIGNOFF PASS for trimcore. The source column says which netlist made the figure: "extracted" is the drawn trim core with its wiring capacitance (merged by tools/merge_parallel.py) together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. signoff labels every abbtrim row "on the schematic" because the switches and comparators have no layout. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
 
 | Row | Limit | tt, 27 C | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| Trim step, smallest (trim_step_min) | at least 0.6 ps | 0.954 ps | 0.825 ps, ss 125 C | extracted | met |
-| Trim step, largest (trim_step_max) | at most 2.0 ps | 1.705 ps | 1.975 ps, ff -40 C | extracted | met; the bench's convergence check fails at ff, -40 C (pending) |
-| Trim range above mid code (trim_range_above) | at least 20 ps | 33.98 ps | 29.99 ps, ss 125 C | extracted | met |
-| Trim range below mid code (trim_range_below) | at least 20 ps | 47.69 ps | 43.56 ps, ss 125 C | extracted | met |
-| Untrimmed skew sigma, 30 seeds (untrimmed_skew_sigma) | at most 5 ps | 2.37 ps | (tt only) | extracted | met |
-| Switch HD3 (switch_hd3) | at most -60 dBc | -76.47 dBc | -74.36 dBc, ss 125 C | extracted | met |
-| Shift error, tt (frontend_shift_tt) | at most 2 ps | 0.186 ps | (tt only) | extracted | met |
-| Injected shift, tt (frontend_injected_tt) | 9 to 11 ps | 9.70, 9.70 ps | (tt only) | extracted | met |
+| Trim step, smallest (trim_step_min) | at least 0.6 ps | 0.848 ps | 0.696 ps, ss 125 C | extracted | met |
+| Trim step, largest (trim_step_max) | at most 2.0 ps | 1.545 ps | 1.717 ps, ff -40 C | extracted | met |
+| Trim range above mid code (trim_range_above) | at least 20 ps | 30.08 ps | 25.60 ps, ss 125 C | extracted | met |
+| Trim range below mid code (trim_range_below) | at least 20 ps | 41.93 ps | 38.03 ps, ss 125 C | extracted | met |
+| Untrimmed skew sigma, 30 seeds (untrimmed_skew_sigma) | at most 5 ps | 2.74 ps | (tt only) | extracted | met |
+| Switch HD3 (switch_hd3) | at most -60 dBc | -75.55 dBc | -73.03 dBc, ff -40 C | extracted | met |
+| Shift error, tt (frontend_shift_tt) | at most 2 ps | 0.193 ps | (tt only) | extracted | met |
+| Injected shift, tt (frontend_injected_tt) | 9 to 11 ps | 9.68, 9.70 ps | (tt only) | extracted | met |
 | Decision errors, tt (frontend_decisions_tt) | 0 | 0 | (tt only) | extracted | met |
-| Shift error (frontend_shift) | at most 2 ps | 0.186 ps | 0.227 ps, ff | extracted | met at every corner |
-| Injected shift (frontend_injected) | 9 to 11 ps | 9.70, 9.70 ps | 9.70 ps, tt | extracted | met at every corner |
+| Shift error (frontend_shift) | at most 2 ps | 0.193 ps | 0.237 ps, ff | extracted | met at every corner |
+| Injected shift (frontend_injected) | 9 to 11 ps | 9.68, 9.70 ps | 9.68 ps, tt | extracted | met at every corner |
 | Decision errors (frontend_decisions) | 0 | 0 | 0 | extracted | met at every corner |
-| Analog power (analog_power) | at most 5 mW | 3.38 mW | (tt only) | extracted | met |
-| Switch non-overlap, frontend (project row) | at least 100 ps | 206.6 ps | 188.6 ps, ff | extracted | met |
-| Switch non-overlap, all codes (project row) | at least 100 ps | 195.4 ps | 143.4 ps, ff -40 C | extracted | met |
-| Sample to comparator firing, hd3 (project row) | at least 600 ps | 776.5 ps | 646.6 ps, ff -40 C | extracted | met |
+| Analog power (analog_power) | at most 5 mW | 3.37 mW | (tt only) | extracted | met |
+| Switch non-overlap, frontend (project row) | at least 100 ps | 203.5 ps | 181.4 ps, ff | extracted | met |
+| Switch non-overlap, all codes (project row) | at least 100 ps | 195.0 ps | 143.3 ps, ff -40 C | extracted | met |
+| Sample to comparator firing, hd3 (project row) | at least 600 ps | 776.5 ps | 646.5 ps, ff -40 C | extracted | met |
 | Sample to comparator firing, frontend (project row) | at least 600 ps | 775.3 ps | 706.0 ps, ff | extracted | met |
-| Switch device stress (project row) | at most 1.98 V | 2.044 V | 2.139 V, ff -40 C | extracted | missed at six of nine points; pending |
+| Switch device stress (project row) | at most 1.98 V | 2.041 V | 2.139 V, ff -40 C | extracted | missed at six of nine points; pending |
 | Channel offset sigma, 30 seeds (project row) | at most 5 mV | 3.23 mV | (tt only) | schematic | met |
-| Trim core step at mid code (trimcore_step, project row) | 0.6 to 2.0 ps | 1.265 ps | 1.384 ps, ss | extracted | met |
+| Trim core step at mid code (trimcore_step, project row) | 0.6 to 2.0 ps | 1.118 ps | 1.189 ps, ss | extracted | met |
 | Trim core DRC, LVS and capacitance extraction | clean | | | layout | DRC clean in the kit's KLayout deck and Magic's rules (antenna and density rules not run), LVS matched, capacitance extracted |
 | Residual skew (residual_skew), stretch 0.5 ps | at most 1.0 ps | | | | model not built; pending |
 | Interleaving spur at 90 MHz, stretch | at most -72 dBc | | | | model not built |
@@ -74,21 +74,21 @@ Every figure below comes from the CI run on a clean clone of commit 91aded0 (`ma
 | Model update sign, convergence | 0 errors | | | | model not built; pending |
 | Detector bench, reset test, flow rows | | | | | logic not built; pending |
 
-Other figures of the same run: at ss the front end draws 2.75 mW and at ff 4.55 mW; the smallest held magnitude is 37.7 mV (at least 35 mV wanted). The trim core's skew at code 32 without mismatch is -0.111 ps at tt on the drawn and extracted core (trimcore bench), against -0.055 ps on the schematic (development run). The trim bench reads each step between two copies of the abbtrim on one time grid; its convergence check passes at ss, -40 C but fails at ff, -40 C, where its largest step reads 1.975 ps at 1e-4 and 1.903 ps at 5e-5 (development run), so the ff figures carry about 0.07 ps of numerical error and the pending list holds the check. The untrimmed skew sigma reads 2.37 ps where the run of commit 16452d1, with the converters drawn as two cells, read 1.72 ps; the design notes discuss it. The planted faults are caught: a narrow comparator input pair fails channel_offset_sigma, and a via dropped from dtsec_pair's layout fails LVS.
+Other figures of the same run: at ss the front end draws 2.75 mW and at ff 4.49 mW; the smallest held magnitude is 37.7 mV (at least 35 mV wanted). The trim core's skew at code 32 without mismatch is -0.131 ps at tt on the drawn and extracted core (trimcore bench), against -0.055 ps on the schematic with the earlier starved-node capacitor (development run). The trim bench reads each step between two copies of the abbtrim on one time grid, at reltol 3e-5; its convergence check against 1.5e-5 passes at ff, -40 C and ss, 125 C, the points nearest the step limits (development runs, figures in the design notes). The untrimmed skew sigma has read 1.72, 2.37 and 2.74 ps in the CI runs of commits 16452d1, 91aded0 and cd8058b, as the netlist changed and each seed drew other values; the design notes discuss it. The planted faults are caught: a narrow comparator input pair fails channel_offset_sigma, and a via dropped from dtsec_pair's layout fails LVS.
 
-The CPU time of each bench, as CI printed it, with up to eight runs sharing the machine's eight cores (and, for the last half hour, three development runs beside them):
+The CPU time of each bench, as CI printed it, with up to eight runs sharing the machine's eight cores (and, for the first 45 minutes, two development runs beside them):
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| abbtrim frontend | 3 | 169.5 | 58.0 |
-| abbtrim hd3 | 9 | 22.0 | 2.8 |
-| abbtrim offset | 30 | 2.2 | 0.1 |
-| abbtrim skew | 30 | 15.9 | 0.7 |
-| abbtrim trim | 9 | 150.6 | 18.2 |
-| trimcore trimcore | 3 | 2.4 | 0.9 |
-| total | | 362.6 | |
+| abbtrim frontend | 3 | 165.1 | 56.5 |
+| abbtrim hd3 | 9 | 24.7 | 3.0 |
+| abbtrim offset | 30 | 2.5 | 0.1 |
+| abbtrim skew | 30 | 17.7 | 0.7 |
+| abbtrim trim | 9 | 205.6 | 24.8 |
+| trimcore trimcore | 3 | 2.8 | 1.0 |
+| total | | 418.4 | |
 
-The whole run took 370 CPU-minutes (every process, user and system, as the shell's `times` printed it) and 58 minutes of wall time on eight cores. The frontend's long runs are three records of 106 periods of the whole front end at each corner, at the reltol of 3e-5 that its convergence check needs; the trim bench now simulates two copies of the abbtrim. The plan's 200 CPU-minutes are missed: on a machine with two cores this CI would take about three hours, over its 120-minute limit. The pending list states this with the four attempts made, which the design notes record.
+The whole run took 426 CPU-minutes (every process, user and system, as the shell's `times` printed it) and 63 minutes of wall time on eight cores. The frontend's long runs are three records of 106 periods of the whole front end at each corner, at the reltol of 3e-5 that its convergence check needs; the trim bench simulates two copies of the abbtrim at 3e-5, which its check needs. The plan's 200 CPU-minutes are missed by more than a factor of two: on a machine with two cores this CI would take well over three hours, over its 120-minute limit. The pending list states this with the four attempts made, which the design notes record.
 
 ## Using it
 

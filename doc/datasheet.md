@@ -19,24 +19,24 @@ All figures are from ngspice simulations with the kit's models, from the CI run 
 
 | Parameter | ss | tt | ff | Unit | Source |
 |---|---|---|---|---|---|
-| Supply power, 45 MHz input | 2.75 | 3.38 | 4.55 | mW | extracted |
-| Trim step, smallest over codes and temperatures | 0.825 | 0.883 | 0.963 | ps | extracted |
-| Trim step, largest over codes and temperatures | 1.851 | 1.780 | 1.975 | ps | extracted |
-| Trim range above mid code, smallest over temperatures | 29.99 | 32.57 | 34.72 | ps | extracted |
-| Trim range below mid code, smallest over temperatures | 43.56 | 46.37 | 48.42 | ps | extracted |
-| Trim step at mid code, trim core alone (ss -40 C, tt 27 C, ff 125 C) | 1.384 | 1.265 | 1.282 | ps | extracted |
-| HD3 at 45 MHz, 1 Vpp, worst temperature | -74.36 | -74.61 | -75.40 | dBc | extracted |
-| Switch non-overlap, smallest over codes and temperatures | 276.7 | 192.9 | 143.4 | ps | extracted |
-| Comparator firing after the sampling edge, smallest over temperatures | 764.1 | 721.1 | 646.6 | ps | extracted |
-| Largest voltage across a thin-oxide switch device, worst temperature | 1.892 | 2.049 | 2.139 | V | extracted |
-| Untrimmed skew sigma, 30 seeds | | 2.37 | | ps | extracted |
+| Supply power, 45 MHz input | 2.75 | 3.37 | 4.49 | mW | extracted |
+| Trim step, smallest over codes and temperatures | 0.696 | 0.806 | 0.889 | ps | extracted |
+| Trim step, largest over codes and temperatures | 1.624 | 1.557 | 1.717 | ps | extracted |
+| Trim range above mid code, smallest over temperatures | 25.60 | 28.90 | 31.55 | ps | extracted |
+| Trim range below mid code, smallest over temperatures | 38.03 | 41.10 | 44.03 | ps | extracted |
+| Trim step at mid code, trim core alone (ss -40 C, tt 27 C, ff 125 C) | 1.189 | 1.118 | 1.162 | ps | extracted |
+| HD3 at 45 MHz, 1 Vpp, worst temperature | -74.01 | -75.55 | -73.03 | dBc | extracted |
+| Switch non-overlap, smallest over codes and temperatures | 272.6 | 192.8 | 143.3 | ps | extracted |
+| Comparator firing after the sampling edge, smallest over temperatures | 764.3 | 721.2 | 646.5 | ps | extracted |
+| Largest voltage across a thin-oxide switch device, worst temperature | 1.887 | 2.053 | 2.139 | V | extracted |
+| Untrimmed skew sigma, 30 seeds | | 2.74 | | ps | extracted |
 | Channel offset sigma, 30 seeds | | 3.23 | | mV | schematic |
 
 The ss column is at 1.62 V and the ff column at 1.98 V for every temperature. The trim core's step at mid code comes from the trimcore bench, which runs the drawn clock path alone at the locked corners of the drawn core.
 
 A higher trim code moves channel 1's sampling instant earlier. The step shrinks from the low codes to the high ones, because each unit is a smaller share of a larger tail current. Each code settles within one clock period of its step: the clock-path bench gives a small-signal time constant of 0.74 to 0.96 ns for vcs1 over the corners and the crossed corners (`make blocks`, `make crossed`).
 
-The untrimmed skew sigma is 2.37 ps, so at three sigma the calibration loop uses about a quarter of the smallest trim range (30.0 ps above mid code). The largest step at ff, -40 C reads 1.975 ps at the trim bench's tolerance and 1.90 to 1.92 ps at finer ones (development runs), within 4% of its limit. The switch's thin-oxide devices see up to about 2.1 V for 20 to 40 ps at each sampling edge at tt and ff, above the 1.98 V supply; this stands open in signoff/pending.
+The untrimmed skew sigma is 2.74 ps, so at three sigma the calibration loop uses about a third of the smallest trim range (25.6 ps above mid code). The switch's thin-oxide devices see up to about 2.1 V for 20 to 40 ps at each sampling edge at tt and ff, above the 1.98 V supply; this stands open in signoff/pending.
 
 ## Curves
 

@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Where the design departs from the plan
 
-- The starved node carries a 20 fF MIM capacitor besides the first stage's gate, which sets the range near 30 ps above mid code.
+- The starved node carries no capacitor of its own. Its wiring in the drawn pair (30 fF) and the first stage's gate set the range, 25.6 ps above mid code at ss, 125 C, the smallest over the corners.
 - vcs0 and vcs1 have no decoupling capacitor. Their small-signal time constant is 0.74 to 0.96 ns, so the trim bench reads each code one period after its step.
 - The park node is fed by 80 unit copies plus the parked units into half a replica, not by a full copy of the branch current, which saves 100 uA and still keeps it within 0.1 V of vcs1.
 
@@ -65,7 +65,7 @@ The attempts are numbered on from the four of the first cut (6.91, 8.74, 6.70 an
 - Attempt 6: as attempt 5 with a 40/0.25 um pair, p 80/0.15 and n 14/0.15 um in the first stage, a 6/0.25 um output NMOS and a 20 fF node capacitor: 1.72 ps.
 - Attempt 7: attempt 6 without the release capacitor, the design as it stands: 1.98 ps in the same development runs; the CI figure is in the README.
 
-With the converters drawn as two cells the CI run of commit 16452d1 read 1.72 ps; with dtsec_pair the CI run of commit 91aded0 read 2.37 ps. The devices are the same, but the flat netlist orders them differently, so each seed draws other values (the first five seeds read 1.31, 0.84, -0.09, -0.01 and 2.58 ps in the first run and 3.16, 4.91, -3.34, 1.35 and 2.70 ps in the second). Thirty samples fix a sigma only within about 13%, and the change is about three times that spread. Most of it sits in the clock-to-r interval (1.58 against 2.42 ps), while the vcs difference holds at 1.38 mV. We have not yet found a cause in the circuit; the 5 to 7% larger steps of the drawn pair explain only as much again.
+With the converters drawn as two cells the CI run of commit 16452d1 read 1.72 ps; with dtsec_pair the CI run of commit 91aded0 read 2.37 ps. The devices are the same, but the flat netlist orders them differently, so each seed draws other values (the first five seeds read 1.31, 0.84, -0.09, -0.01 and 2.58 ps in the first run and 3.16, 4.91, -3.34, 1.35 and 2.70 ps in the second). Thirty samples fix a sigma only within about 13%, and the change is about three times that spread. Most of it sits in the clock-to-r interval (1.58 against 2.42 ps), while the vcs difference holds at 1.38 mV. Without the starved-node capacitor the CI run of commit cd8058b read 2.74 ps, with the clock-to-r interval at 2.65 ps although the ramp is 13% faster (2.89 mV/ps at the trip). The rise comes with the move from two dtsec instances to one flat pair, so one cause to test is whether the hierarchical netlist drew the mismatch of its two converter instances independently. It is not yet explained; the row is met with room (5 ps).
 
 ## Trim bench
 
@@ -73,9 +73,11 @@ With the converters drawn as two cells the CI run of commit 16452d1 read 1.72 ps
 
 **Steps on the extracted core scatter.** The CI run of commit f166f31 reads the extracted core's steps at ss, -40 C as 1.51, 1.73, 1.60, 1.65, 1.83, 1.55, 1.92 ps for codes 0 to 7, where the schematic's run gave 1.52 to 1.61 ps; its largest step, 1.92 ps, is one of these. Static runs of the extracted core at reltol 1e-5, held at codes 5, 6 and 7 (development runs with the present switch and comparator), give 1.68 to 1.71 ps for both steps, and the step read one period after it agrees with them within 0.005 ps there. So the core settles within a period. The trim bench's convergence check, made only on the schematic, fails on the extracted netlist: at ss, -40 C with half the reltol and time step (1.5e-5, 50 ps; development run, 590 CPU-seconds) the steps of codes 0 to 9 read 1.59 to 1.74 ps, step_max moves from 1.921 to 1.736 ps and step_min from 0.922 to 0.982 ps, against a tenth of a margin of 0.008 ps. The rows are met at both tolerances, and the coarse run widens both extremes. A third run at 7.5e-6 and 25 ps gave 1.707 and 0.970 ps, still 0.03 ps from the run at 1.5e-5.
 
-**Two copies on one time grid.** The scatter comes from the simulator, not the circuit. Each period of the run falls on its own time points, and channel 0's period alone jitters by 0.074 ps at 3e-5 and 0.043 ps at 1.5e-5. We now run a second abbtrim one code ahead of the first, with its own bias and source resistors, and read each step between the two copies in the same period, where both share the time points. At ss, -40 C on the extracted core (development runs, with the converters still drawn as two dtsec cells) the steps then fall smoothly from 1.76 ps at code 0 to 0.99 ps at code 62, with 0.008 ps of scatter from one code to the next at 3e-5 and 0.021 ps at 1e-4, and codes 5 to 7 read 1.65 to 1.69 ps against 1.68 to 1.71 ps in the static runs. At 1e-4 and 100 ps against 5e-5 and 50 ps, step_max moves from 1.760 to 1.776 ps (a tenth of its margin is 0.024 ps), step_min from 0.958 to 0.971 ps (0.036 ps), and the ranges by 0.38 and 0.19 ps (1.5 and 2.8 ps), so the bench runs at 1e-4. The check was made again with the converters drawn as dtsec_pair, whose starved nodes carry a little more wiring: step_max 1.851 against 1.862 ps (0.015 ps allowed), step_min 1.054 against 1.030 ps (0.045 ps allowed), the ranges 37.75 against 37.43 ps and 51.45 against 51.92 ps (development runs at ss, -40 C). The copy doubles the cost of each time point and 1e-4 takes a third fewer points: 977 to 1061 CPU-seconds at ss, -40 C against 738 for the single copy at 3e-5, on a shared machine.
+**Two copies on one time grid.** The scatter comes from the simulator, not the circuit. Each period of the run falls on its own time points, and channel 0's period alone jitters by 0.074 ps at 3e-5 and 0.043 ps at 1.5e-5. We now run a second abbtrim one code ahead of the first, with its own bias and source resistors, and read each step between the two copies in the same period, where both share the time points. At ss, -40 C on the extracted core (development runs, with the converters still drawn as two dtsec cells) the steps then fall smoothly from 1.76 ps at code 0 to 0.99 ps at code 62, with 0.008 ps of scatter from one code to the next at 3e-5 and 0.021 ps at 1e-4, and codes 5 to 7 read 1.65 to 1.69 ps against 1.68 to 1.71 ps in the static runs. At 1e-4 and 100 ps against 5e-5 and 50 ps, step_max moves from 1.760 to 1.776 ps (a tenth of its margin is 0.024 ps), step_min from 0.958 to 0.971 ps (0.036 ps), and the ranges by 0.38 and 0.19 ps (1.5 and 2.8 ps), so the bench first ran at 1e-4. The check was made again with the converters drawn as dtsec_pair, whose starved nodes carry a little more wiring: step_max 1.851 against 1.862 ps (0.015 ps allowed), step_min 1.054 against 1.030 ps (0.045 ps allowed), the ranges 37.75 against 37.43 ps and 51.45 against 51.92 ps (development runs at ss, -40 C). The copy doubles the cost of each time point and 1e-4 takes a third fewer points: 977 to 1061 CPU-seconds at ss, -40 C against 738 for the single copy at 3e-5, on a shared machine.
 
-**Too coarse at ff, -40 C.** The CI run of commit 91aded0 read a largest step of 1.975 ps at ff, -40 C, and the steps there scatter by 0.04 ps from code to code at 1e-4, against 0.014 ps at ss. Development runs at ff, -40 C read 1.903 ps at 5e-5 and 1.919 ps at 3e-5, with 0.012 and 0.010 ps of scatter, so the check that passed at ss fails at ff: 0.07 ps of move against a tenth of a margin of 0.0025 ps. Read smoothly, the largest step there is about 1.92 ps, and the drawn pair's wiring raised every step by 5 to 7% (1.183 to 1.265 ps at mid code, tt), so under 4% of margin is left, and no tolerance we can afford moves the figure by less than a tenth of it.
+**Too coarse at ff, -40 C.** The CI run of commit 91aded0 read a largest step of 1.975 ps at ff, -40 C, and the steps there scatter by 0.04 ps from code to code at 1e-4, against 0.014 ps at ss. Development runs at ff, -40 C read 1.903 ps at 5e-5, 1.919 ps at 3e-5 and 1.933 ps at 1.5e-5, with 0.012, 0.010 and 0.007 ps of scatter, so the check that passed at ss fails at ff: 0.07 ps of move against a tenth of a margin of 0.0025 ps at 1e-4, and still 0.013 ps against 0.008 ps at 3e-5. Read smoothly, the largest step there is about 1.92 ps, and the drawn pair's wiring raised every step by 5 to 7% (1.183 to 1.265 ps at mid code, tt), so under 4% of margin is left, and no tolerance we can afford moves the figure by less than a tenth of it.
+
+**Starved-node capacitor removed.** The 20 fF MIM on each starved node had been added for range, and the drawn wiring now gives most of that capacitance. Without it the step at mid code falls from 1.265, 1.384 and 1.282 ps to 1.118, 1.189 and 1.162 ps at tt, ss and ff (trimcore bench on the drawn and extracted core, development runs), and trimmed with a 2 um square of the MIM it fell only by 2% at ff, so the MIM is left out rather than made smaller. The trim bench runs at 3e-5, where the steps at ff, -40 C scatter by 0.01 ps. Its convergence check, against 1.5e-5 and 50 ps at the two points nearest the limits (development runs beside the CI run of commit cd8058b, which gave the 3e-5 figures): at ff, -40 C step_max reads 1.717 against 1.717 ps (a tenth of its margin is 0.028 ps) and step_min 0.940 against 0.955 ps (0.034 ps); at ss, 125 C step_min reads 0.696 against 0.691 ps (0.0096 ps) and range_above 25.60 against 25.63 ps (0.56 ps).
 
 **Edge crossings between simulator points.** A straight line between two accepted points cuts the bend of a fast edge, and the steps scattered by 0.026 ps rms between runs at 3e-5 and 1.5e-5, which made step_max move by 0.053 ps against a tenth of its margin of 0.047 ps. The half-swing crossing now lies on the cubic through the four points around it; the same two runs then differ by 0.036 ps in step_max and 0.0002 ps in step_min.
 
@@ -211,5 +213,5 @@ Every block works at both crossings. The switch's overstress is worst at fast_co
   3. A truncation factor of 14 (trtol) or a charge tolerance of 3e-14 C: 13 to 20% less; refused, because single skew seeds moved by 0.3 to 0.35 ps, the whole of a tenth of that bench's margin.
   4. A reltol of 1e-4 in the frontend, about a quarter less time: refused, because at ss on the extracted core the shift error read 0.79 and 0.71 ps against 0.04 and 0.07 ps at 5e-5 (development runs), a move of 0.65 to 0.75 ps against a tenth of its margin of 0.12 ps.
 - The frontend's injection search now loads both clock nets in one run and starts from a first guess that follows the supply, so at tt it ends after one run of six cycles where it took four, and the pre-run is four cycles long in place of ten. That takes about 9% of the frontend's time points.
-- The trim bench's second copy (see Trim bench) costs about 40% more than the single copy at 3e-5, which its convergence check needs.
+- The trim bench's second copy at 3e-5 (see Trim bench), which its convergence check needs, doubles its CPU time: 206 CPU-minutes in the CI run of commit cd8058b against 93 in that of commit 16452d1.
 - What is left would change the benches rather than the simulator: fewer cycles than the specification's 100 in the frontend, or a clock path without its real loads in the trim bench. Neither is taken. The trim bench's remedy may serve the frontend too: its runs with and without injection as three copies in one process share their time points, so the shift, a difference between them, may hold at reltol 1e-4. The process would then take three times the wall time of one run. Not tried yet.
