@@ -17,7 +17,7 @@ GATE = ("v(xdut.xchannel0.xswitchp.gate)", "v(xdut.xchannel1.xswitchp.gate)")
 NEXT = ("v(xnext.xchannel0.xswitchp.gate)", "v(xnext.xchannel1.xswitchp.gate)")
 
 
-def copy_instants(time_axis, run, gates, vdd, count):
+def copy_instants(time_axis, run, gates, vdd):
     """Channel 1 sampling instants in the window against channel 0, less half a period.
 
     Each channel 1 sample is taken against the channel 0 sample before it, so a
@@ -26,8 +26,8 @@ def copy_instants(time_axis, run, gates, vdd, count):
     samples = [edges.half_swing_falls(time_axis, run[gate], detect=vdd / 2, settle=150e-12)
                for gate in gates]
     later = samples[1][(samples[1] >= WINDOW[0]) & (samples[1] < WINDOW[1])]
-    if later.size != count:
-        raise edges.EdgeError(f"{later.size} channel 1 samples of {gates[1]} for {count} codes")
+    if later.size != CODES:
+        raise edges.EdgeError(f"{later.size} channel 1 samples of {gates[1]} for {CODES} codes")
     return later - edges.preceding(later, samples[0], PERIOD) - PERIOD / 2
 
 
@@ -40,8 +40,8 @@ def instants(path, vdd):
     run = waves.read_wrdata(path, required=("v(phi0)", "v(phi1)") + GATE + NEXT)
     time_axis = run["time"]
     try:
-        moments = copy_instants(time_axis, run, GATE, vdd, CODES)
-        ahead = copy_instants(time_axis, run, NEXT, vdd, CODES)
+        moments = copy_instants(time_axis, run, GATE, vdd)
+        ahead = copy_instants(time_axis, run, NEXT, vdd)
     except edges.EdgeError as error:
         raise edges.EdgeError(f"{path}: {error}") from error
     gap = edges.smallest_phase_gap(time_axis, run["v(phi0)"], run["v(phi1)"], vdd / 2, *WINDOW,
