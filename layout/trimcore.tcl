@@ -427,7 +427,6 @@ namespace eval dtsec {
     variable well_bottom 31.9
 
     variable tail_y 8.26
-    variable pair_y 20.5
     variable mirror_y 35.1
     variable first_x 8.5
     variable first_n_y 20.5
@@ -478,9 +477,9 @@ proc dtsec::mirror {} {
 
     # risers from the pair
     via2 $diode_x [dict get $straps D]
-    wire m3 0.3 $diode_x [expr {$::dtsec::pair_y + 1.6}] $diode_x [dict get $straps D]
+    wire m3 0.3 $diode_x [expr {[lindex $::dtsec_pair::rows 0] + 1.6}] $diode_x [dict get $straps D]
     via2 $starved_x [dict get $straps S]
-    wire m3 0.3 $starved_x $::dtsec::pair_y $starved_x [dict get $straps S]
+    wire m3 0.3 $starved_x [lindex $::dtsec_pair::rows 0] $starved_x [dict get $straps S]
 }
 
 # First stage and output inverter east of the pair and mirror
