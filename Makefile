@@ -8,7 +8,7 @@ RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 # prints the CPU time of a recipe's shell and of every process it waited for
 cpu_times = echo "CPU time of $(1), this shell then every process it waited for (user, system):"; times
 
-.PHONY: all setup frontend blocks crossed sensitivity test unit signoff pending converge dtbg layout merged layout-plot plots clean
+.PHONY: all setup frontend model detector reset blocks crossed sensitivity test unit signoff pending converge dtbg layout merged layout-plot plots clean
 
 all: test
 
@@ -20,8 +20,19 @@ setup: .venv/ready
 	touch $@
 
 # whole front end at tt
-frontend: setup
+frontend: setup merged
 	signoff sim signoff/abbtrim.toml frontend --corner tt
+
+# calibration loop: block simulations at tt, then the model's records
+model: setup merged
+	signoff sim signoff/abbtrim.toml model --corner tt
+
+# detector logic: self-checking bench in Verilator, reset test in Icarus
+detector:
+	benches/detector/run.sh build/detector
+
+reset:
+	benches/reset/run.sh build/reset
 
 BLOCK_CORNERS ?= tt ss ff
 
