@@ -214,6 +214,9 @@ module detector_bench;
     .SEED(32'h6433_3d4f)
   ) lane_narrow (.clk(clk));
 
+  // the detector inside the model of both channels
+  model_lane lane_model (.clk(clk));
+
   initial begin
     longint failures, checks;
     repeat (CYCLES) @(posedge clk);
@@ -222,8 +225,9 @@ module detector_bench;
     lane_default.report();
     lane_small.report();
     lane_narrow.report();
-    failures = lane_default.failures + lane_small.failures + lane_narrow.failures;
-    checks = lane_default.checks + lane_small.checks + lane_narrow.checks;
+    lane_model.report();
+    failures = lane_default.failures + lane_small.failures + lane_narrow.failures + lane_model.failures;
+    checks = lane_default.checks + lane_small.checks + lane_narrow.checks + lane_model.checks;
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $display("cycles = %0d", CYCLES);

@@ -31,6 +31,8 @@ sources=(
   "$here/sign_source.sv"
   "$here/detector_reference.sv"
   "$root/rtl/skew_detector.sv"
+  "$root/model/abbtrim_model.sv"
+  "$here/model_lane.sv"
   "$here/detector_bench.sv"
 )
 verilator --binary --timing --timescale 1ns/1ps -Wno-fatal --top-module detector_bench \
@@ -43,7 +45,8 @@ verilator --binary --timing --timescale 1ns/1ps -Wno-fatal --top-module detector
 
 # the bench exits non-zero on any failure; the figure lines must be there in any case
 status=0
-"$out/obj/Vdetector_bench" > "$out/detector.log" 2>&1 || status=$?
+"$out/obj/Vdetector_bench" "+params=$root/tests/cases/detector/model_45mhz.params" \
+  > "$out/detector.log" 2>&1 || status=$?
 cat "$out/detector.log"
 for figure in failures checks cycles; do
   if ! grep -Eq "^$figure = [0-9]+$" "$out/detector.log"; then
