@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import loop  # noqa: E402
+from measure import blocks as block_figures, loop  # noqa: E402
 import model_blocks  # noqa: E402
 
 RATE = 200e6
@@ -52,7 +52,8 @@ def cases(sigma):
 
     kind: "sign" judges the net update, "track" the first step, the convergence and the residual
     after a long tracking record, "acquire" the first step and the convergence from a rail, "hold"
-    that the word does not run away, and "small" the same, with whether it calibrated.
+    that the word does not run away, "small" the same, with whether it calibrated, and "rail"
+    that the word reaches no rail.
     """
     inputs = {"45": [(TONE_45, FULL_SCALE, 10.0)], "90": [(TONE_90, FULL_SCALE, 10.0)],
               "random": random_input()}
@@ -103,10 +104,10 @@ def cases(sigma):
 
     # offsets that reverse the update, and a long raster
     for label, offsets in (("plus_minus", (5e-3, -5e-3)), ("minus_plus", (-5e-3, 5e-3))):
-        listed.append(case(f"reverse_1MHz_{label}", "hold", [(1e6, 0.16, 10.0)], 5.0, offsets=offsets,
+        listed.append(case(f"reverse_1MHz_{label}", "rail", [(1e6, 0.16, 10.0)], 5.0, offsets=offsets,
                            acquire=8_000_000, track=2_000_000, measure=2_000_000))
     for phase in (0.0, 0.09, 0.18, 0.27):
-        listed.append(case(f"raster_5.1MHz_phase{phase:.2f}", "hold", [(5.1e6, FULL_SCALE, phase)], 5.0,
+        listed.append(case(f"raster_5.1MHz_phase{phase:.2f}", "rail", [(5.1e6, FULL_SCALE, phase)], 5.0,
                            offsets=spread, acquire=8_000_000, track=2_000_000, measure=2_000_000))
     return listed
 
@@ -172,6 +173,8 @@ def judge(item, record, delay_ps):
                                  or loop.reached_rail(record["lowest"], record["highest"], start))
         if item["kind"] == "small":
             verdict["calibrated"] = loop.converged(occupancy, best)
+    elif item["kind"] == "rail":
+        verdict["runaway"] = int(loop.reached_rail(record["lowest"], record["highest"], start))
     else:
         raise BenchError(f"unknown case kind {item['kind']}")
     return verdict
@@ -225,7 +228,8 @@ def main():
               f"{item['acquire'] + item['track']} clocks, cpu {cpu:.1f} s, start {item['start']}, "
               f"best {verdict['best']}, final {record['final']}, span {record['lowest']} to "
               f"{record['highest']}, mean {loop.mean_code(record['occupancy']):.2f}, within one code {near:.2f}, "
-              f"held {record['held']}{residual}{spur}{calibrated}"
+              f"held {record['held']}, settled skew {loop.residual_ps(occupancy, delay_ps, item['skew']):+.2f} ps"
+              f"{residual}{spur}{calibrated}"
               + (f", FAILS {' '.join(failed)}" if failed else ""))
 
     print(f"residual_ps = {max(abs(value) for value in residuals):.4f}")
@@ -243,6 +247,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, loop.LoopError, model_blocks.BlocksError) as error:
+    except (BenchError, loop.LoopError, model_blocks.BlocksBenchError, block_figures.BlocksError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

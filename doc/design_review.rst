@@ -1,7 +1,7 @@
 Design review of the Abbtrim plan
 =================================
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was then fixed. The first cut was reviewed again after it landed (R9 to R20), and the revised plan once more (R21 to R24). The table keeps each finding, its failing case, how the design answers it, and the test or run that covers it. Findings R4 to R6 and the two detector cases D1 and D2 concern the calibration loop, whose model and logic are not built yet, so their tests are named but do not run.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was then fixed. The first cut was reviewed again after it landed (R9 to R20), and the revised plan once more (R21 to R24). The table keeps each finding, its failing case, how the design answers it, and the test or run that covers it. Findings R4 to R6 and the two detector cases D1 and D2 concern the calibration loop. Their tests are cases of the ``model`` bench, which runs ``skew_detector`` inside a sample-level model of both channels at every corner, and the ``detector`` bench, which checks the logic against a reference on every clock.
 
 .. list-table::
    :header-rows: 1
@@ -30,23 +30,23 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R4
      - Band-limited random input from code 0: a 16-bit accumulator cannot hold the threshold near 3e4 that tracking needs, and the record exceeds Icarus in CI.
      - serious
-     - 18-bit accumulator, two-gear threshold, long records in Verilator.
-     - Model runs ``model_convergence`` and ``residual_skew`` with the random case. Not covered yet: the model is not built.
+     - 18-bit accumulator, two gears (2048 for acquisition, 32768 for tracking), long records in Verilator on one thread.
+     - ``model`` cases ``track_random_*`` (10 million acquisition and 80 million tracking clocks) and ``acquire_random_*`` from codes 0 and 63, judged by ``model_convergence`` and ``residual_skew``. Each case prints its thresholds, record length and CPU time.
    * - R5
      - Exactly coherent 45 MHz tone: +16 counts per 40 samples whatever the skew, and the word runs to a rail.
      - serious
-     - Rate guard in ``skew_detector``.
-     - Model runs from codes 0, 32 and 63 at 45 and 90 MHz, 45.5, 45.01 MHz and 45 MHz plus 10 Hz and 1 kHz. Not covered yet.
+     - Rate guard in ``skew_detector``: a crossing that comes less than four thresholds' worth of clocks after the last one (0.25 counts a clock) is not applied.
+     - ``model`` cases ``hold_*`` from codes 0, 32 and 63 at exactly 45 and 90 MHz at four phases, 45.5 MHz and 45 MHz plus 10 Hz, judged by the project row ``model_runaway``; 45.01 MHz and 45 MHz plus 1 kHz carry skew information and are judged by ``model_convergence`` and ``residual_skew``.
    * - R6
      - 90 MHz at -20 dBFS with +10 mV on both comparators and channel 1 late by 5 ps: the update takes the wrong sign.
      - serious
-     - Hold while every adjacent cross-channel pair differs. Offset sigma under 5 mV. The datasheet states the calibrated input range.
-     - Model update-sign and convergence cases at 5, 90 and 95 MHz with offsets of both signs. Not covered yet.
+     - The plan's hold on differing adjacent pairs was not built, because f[n] is zero there anyway (D1). The faster-crossings hold of D1 restores the word when an update reverses. The comparator offset sigma is 3.2 mV. The datasheet states the input range over which the loop calibrates.
+     - ``model`` cases ``small_*`` at 5, 90 and 95 MHz from full scale to -20 dBFS, with two-sigma offsets of equal and of opposite sign and with an 80 mV input offset; each prints whether it calibrated, and a run-away fails ``model_runaway``.
    * - R7
      - hd3 at ff, 1.98 V, -40 C: a fixed 0.5 ns read lands after the comparator fires, and its kickback enters the samples.
      - moderate
      - The comparator fires 0.6 ns or more after the sampling edge, and the held value is read 100 ps before its own firing.
-     - ``held_to_fire_ps`` in ``hd3`` and ``frontend`` at every point.
+     - ``held_to_fire_ps`` in ``hd3`` and ``frontend`` at every point. The ``flow`` bench constrains the detector's sign inputs with the window from the fastest firing and the widest gap, and its hold slack is a row at the slow and fast corners.
    * - R8
      - frontend at tt: a fixed 4.5 degree start phase lands a sample 0.2 degrees from a zero crossing.
      - moderate
@@ -135,13 +135,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D1
      - Non-coherent tone near 1 MHz, 0.16 V peak, comparator offsets of +5 and -5 mV: the zero crossings of the channels lie 10 ns apart, the update reverses, and the word walks to a rail 31 to 42 ps off. The hold on differing adjacent pairs never acts, because then f[n] is zero anyway.
      - serious
-     - The detector checks the loop's response: if threshold crossings come faster while the word moves the way they command, it restores the earlier word and holds.
-     - Model case with this tone and these offsets. Not covered yet.
+     - The detector checks the loop's response: when six crossings in a row come each sooner than the one before while the word steps the way they command, it restores the word from before that run and holds until ``enable`` falls or reset.
+     - ``model`` cases ``reverse_1MHz_*`` with offsets of +5 and -5 mV and the reverse, judged by ``model_runaway``; the ``detector`` bench drives the hold on constructed sign streams and checks it against the reference on every clock.
    * - D2
      - Full-scale 5.1 MHz tone, exactly 51/2000 of 200 MS/s, zero skew and offsets: each 500 clocks sum to +4 or -4, a rate the guard must allow, and the word saturates in about 1.3 s.
      - serious
-     - The detector also restores the starting word and holds when several steps in one direction do not reduce the accumulation rate.
-     - Model cases with coherent tones on long rasters, 5.1 MHz with swept phase among them. Not covered yet.
+     - The detector restores the starting word and holds when four crossings in a row step the word one way at the same rate, each interval within 1/64 of the one before. A real skew far from its code changes the rate by at least 1.6% a step, so it does not trip this.
+     - ``model`` cases ``raster_5.1MHz_*`` at four phases, judged by ``model_runaway``; the ``detector`` bench drives the hold on constructed streams with equal intervals.
 
 Convergence
 -----------

@@ -14,7 +14,7 @@ LINEAR = [-(code - 32) * 1.0 for code in range(64)]
 def bench():
     # the block simulations are not needed to judge records
     stand_in = types.ModuleType("model_blocks")
-    stand_in.BlocksError = ValueError
+    stand_in.BlocksBenchError = RuntimeError
     saved = sys.modules.get("model_blocks")
     sys.modules["model_blocks"] = stand_in
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -72,6 +72,13 @@ def test_hold_case_runs_away_only_when_it_settles_away(bench):
     assert bench.judge(item, record(32, -1, {32: 4}, lowest=0), LINEAR)["runaway"] == 1
 
 
+def test_rail_case_fails_only_at_a_rail(bench):
+    item = bench.case("r", "rail", [(5.1e6, 0.5, 0.0)], 5.0, start=32)
+    assert bench.judge(item, record(21, -1, {21: 4}), LINEAR)["runaway"] == 0
+    assert bench.judge(item, record(21, -1, {21: 4}, lowest=0), LINEAR)["runaway"] == 1
+    assert bench.judge(item, record(60, 1, {60: 4}, highest=63), LINEAR)["runaway"] == 1
+
+
 def test_unknown_kind_fails(bench):
     item = bench.case("u", "other", [(45e6, 0.5, 0.0)], 1.0)
     with pytest.raises(bench.BenchError):
@@ -83,7 +90,7 @@ def test_case_list_covers_the_plan(bench):
     names = [item["name"] for item in listed]
     assert len(names) == len(set(names))
     kinds = {item["kind"] for item in listed}
-    assert kinds == {"sign", "track", "acquire", "hold", "small"}
+    assert kinds == {"sign", "track", "acquire", "hold", "small", "rail"}
     assert {item["start"] for item in listed if item["kind"] == "acquire"} == {0, 63}
     assert any(item["skew"] > 0 for item in listed if item["kind"] == "sign")
     assert any(item["skew"] < 0 for item in listed if item["kind"] == "sign")

@@ -200,6 +200,13 @@ layout/trimcore.tcl draws the three cells from the kit's device generators; `mak
 
 Every block works at both crossings. The switch's overstress is worst at fast_cold (2.23 V), which the switch_stress row already lists. The trim range at fast_cold, 47 ps below and 34 ps above mid code, puts the first step near 1.8 ps, inside the 2.0 ps limit; the trim bench itself was not run at the crossings.
 
+## Calibration loop (skew_detector and the model)
+
+- The acquisition threshold was first 8192. With a 45 MHz tone and channel 1 late by 10 ps the word took six steps in five million clocks from mid code (development run on a linear table of 1 ps a code), so acquiring 42 codes from a rail needed about 2.4e7 clocks at 45 MHz and twice that with random input. At 2048 the same acquisition takes about 1e7 clocks, and the noise of the random input still stays far from the rate guard (a random walk of 4.8 counts rms a clock needs about 1.8e5 clocks to reach 2048, against the guard's 8192).
+- The equal-rate hold first took two crossing intervals as equal within 1/16. A non-coherent 45 MHz tone from code 0 with 10 ps of skew then restored code 0 and held after four steps: far from the best code each step changes the accumulation rate by only 1/42, and a tone's signs add up so evenly that its intervals scatter by about 1%. The tolerance is now 1/64, which a real skew exceeds from 63 codes away, while a coherent tone on a long raster repeats its interval within one raster period (about 0.8% at 5.1 MHz).
+- The detector bench found three faults in the first RTL, all in its interval arithmetic: the equal test added last_interval and its share in the counter's own width, so it wrapped once the intervals reached 2^26 clocks and missed an equal pair; the rate guard formed GUARD_FACTOR times the threshold in a width that wraps for wide thresholds and narrow counters; and a run length saturated at 15 kept that value when the direction changed. Each sum and product now has the width it needs, and the run length restarts at 1 on a change of direction. None of them acts at the default widths within a record of CI's length, but an interval of 2^26 clocks (0.67 s) can occur in tracking.
+- The plan's hold on differing adjacent sign pairs (R6) was not built. Near DC and half the rate, where offsets flatten the correlation, f[n] is zero whenever adjacent pairs differ, so that hold never changes what the accumulator does. The faster-crossings hold (D1) is what stops a reversed update.
+
 ## CPU time
 
 - ngspice's `rusage` reports analysis time as wall time on this build; each deck prints its own CPU seconds with `shell ps -o cputimes=... -p $$`, and cpu_report sums them.
