@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model bench: block simulations at the corner, then the calibration loop's records in Verilator."""
 import concurrent.futures
+import json
 import os
 import pathlib
 import random
@@ -186,6 +187,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     blocks = model_blocks.characterize(workdir, vdd)
+    (workdir / "blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
     delay_ps = blocks["delay_ps"]
     noise_v = blocks["ktc_uv_rms"] * 1e-6
     sigma = blocks["offset_sigma_mv"] * 1e-3
@@ -235,6 +237,9 @@ def main():
     print(f"residual_ps = {max(abs(value) for value in residuals):.4f}")
     print(f"spur_90mhz_dbc = {max(spurs):.2f}")
     print(f"step_error_pct = {blocks['step_error_pct']:.3f}")
+    print(f"offset_sigma_mv = {blocks['offset_sigma_mv']:.4f}")
+    print(f"switch_k3_per_v2 = {blocks['k3_per_v2']:.6g}")
+    print(f"ktc_uv_rms = {blocks['ktc_uv_rms']:.2f}")
     print(f"update_sign_errors = {totals['sign_error']}")
     print(f"unconverged = {totals['unconverged']}")
     print(f"runaway = {totals['runaway']}")

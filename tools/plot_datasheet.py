@@ -3,6 +3,7 @@
 
 Usage: plot_datasheet.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is build/signoff/abbtrim/spec.
 """
+import json
 import math
 import pathlib
 import sys
@@ -16,7 +17,10 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import trim_post  # noqa: E402
-from measure import held, sine, waves  # noqa: E402
+from measure import held, loop, sine, waves  # noqa: E402
+
+CLOCK = 10e-9
+RATE = 200e6
 
 
 def trim_curves(spec, out):
@@ -63,11 +67,60 @@ def held_samples(spec, out):
     figure.savefig(out / "held_samples.png", dpi=80)
 
 
+def loop_word(spec, out):
+    folder = spec / "model" / "tt"
+    delay = json.loads((folder / "blocks.json").read_text())["delay_ps"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for name, label in (("acquire_90_+10.3ps_from_0", "90 MHz from code 0"),
+                        ("acquire_random_-9.6ps_from_63", "random from code 63"),
+                        ("track_45_+10.3ps", "45 MHz from code 32"),
+                        ("track_random_+10.3ps", "random from code 32")):
+        record = loop.read_record(folder / "cases" / f"{name}.record")
+        skew = float(name.split("_")[2].removesuffix("ps"))
+        clocks, codes, _ = np.array(record["trace"]).T
+        seconds = clocks * CLOCK
+        left.step(seconds, codes, where="post", linewidth=0.9, label=label)
+        right.step(seconds, loop.skew_ps(delay, skew)[codes], where="post", linewidth=0.9)
+    left.set_xscale("symlog", linthresh=0.01)
+    right.set_xscale("symlog", linthresh=0.01)
+    left.set_xlabel("time (s)")
+    left.set_ylabel("trim code")
+    left.legend(fontsize=7)
+    left.grid(alpha=0.3)
+    right.set_xlabel("time (s)")
+    right.set_ylabel("skew, channel 1 late (ps)")
+    right.set_ylim(-3, 12)
+    right.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "loop_word.png", dpi=80)
+
+
+def spectrum(spec, out):
+    record = loop.read_record(spec / "model" / "tt" / "cases" / "track_90_+10.3ps.record")
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for key, label in (("before", "at code 32, 10.3 ps of skew"), ("after", "after calibration")):
+        samples = record[key]
+        window = np.blackman(samples.size)
+        power = np.abs(np.fft.rfft(samples * window)) ** 2
+        power /= power.max()
+        frequency = np.fft.rfftfreq(samples.size, 1 / RATE)
+        axis.plot(frequency / 1e6, 10 * np.log10(np.maximum(power, 1e-20)), linewidth=0.6, label=label)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power against the carrier (dB)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "spectrum_90mhz.png", dpi=80)
+
+
 def main():
     spec, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
     trim_curves(spec, out)
     held_samples(spec, out)
+    loop_word(spec, out)
+    spectrum(spec, out)
 
 
 if __name__ == "__main__":
