@@ -59,8 +59,9 @@ if [ "$status" -ne 0 ] && grep -q "^failures = 0$" "$out/detector.log"; then
   exit 2
 fi
 # CPU time of this script and every process it waited for, user and system
-times | awk -v name=detector '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } }
-  END { printf "# %s cpu %.2f min\n", name, sum / 60 }'
+times > "$out/times.txt"
+awk -v name=detector '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } }
+  END { printf "# %s cpu %.2f min\n", name, sum / 60 }' "$out/times.txt"
 if [ "$figures_only" -eq 1 ]; then
   exit 0
 fi

@@ -38,5 +38,6 @@ for figure in unknown_outputs words_not_mid; do
 done
 
 # CPU time of this script and every process it waited for, user and system
-times | awk -v name=reset '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } }
-  END { printf "# %s cpu %.2f min\n", name, sum / 60 }'
+times > "$out/times.txt"
+awk -v name=reset '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } }
+  END { printf "# %s cpu %.2f min\n", name, sum / 60 }' "$out/times.txt"
