@@ -130,3 +130,158 @@ def test_a_missing_sample_or_vector_fails():
         analyse(run)
     with pytest.raises(sine.SineError):
         frontend.phases({0: {"held": np.array([])}, 1: {"held": np.array([])}}, 0.45)
+
+
+# detector logic against the comparators
+CLOCKS = 12
+DECISIONS = {0: [1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1], 1: [0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1]}
+SIGN_DELAYS = {0: 0.9e-9, 1: 6e-9}
+
+
+def clocked(shift=0, sample_delay=0.0, swap=False):
+    """phi1 rising every period from 2 ns, sign nodes changing after each rise, and the
+    registered signs as step records of the sign levels sample_delay after each rise,
+    shift clocks late."""
+    rises = 2e-9 + np.arange(CLOCKS) * PERIOD
+    time = np.arange(0, rises[-1] + PERIOD, STEP)
+    phi1_points = [(0, 0.0)]
+    for rise in rises:
+        phi1_points += [(rise - 20e-12, 0.0), (rise + 20e-12, VDD), (rise + PERIOD / 2 - 20e-12, VDD),
+                        (rise + PERIOD / 2 + 20e-12, 0.0)]
+    phi1 = np.interp(time, *zip(*phi1_points))
+    signs, registered = {}, {}
+    for channel in (0, 1):
+        points = [(0, 0.0)]
+        for rise, level in zip(rises, DECISIONS[channel]):
+            moment = rise + SIGN_DELAYS[channel]
+            points += [(moment, points[-1][1]), (moment + 30e-12, VDD * level)]
+        signs[channel] = np.interp(time, *zip(*points))
+        taken = (np.interp(rises + sample_delay - 1e-12, time, signs[channel]) > VDD / 2).astype(float)
+        kept = np.concatenate([np.zeros(shift), taken[:CLOCKS - shift]])
+        registered[channel] = (np.concatenate([[0.0], rises + sample_delay + 10e-12]),
+                               np.concatenate([[0.0], kept]))
+    if swap:
+        registered = {0: registered[1], 1: registered[0]}
+    return time, phi1, signs, registered
+
+
+def test_registered_signs_that_follow_the_comparators():
+    time, phi1, signs, registered = clocked()
+    assert frontend.detector_signs(time, phi1, signs, registered, VDD, 1e-9) == (0, CLOCKS - 1)
+    assert frontend.detector_signs(time, phi1, signs, registered, VDD, 30e-9) == (0, CLOCKS - 4)
+    flipped = {0: registered[0], 1: (registered[1][0], registered[1][1].copy())}
+    flipped[1][1][5] = 1 - flipped[1][1][5]
+    assert frontend.detector_signs(time, phi1, signs, flipped, VDD, 1e-9) == (1, CLOCKS - 1)
+
+
+def test_swapped_channels_and_a_late_clock_are_counted():
+    # rise k (0 to 10 are checked) sees the decisions made after rise k - 1, and zero at rise 0
+    seen = {channel: [0] + levels[:-1] for channel, levels in DECISIONS.items()}
+    swapped = sum(seen[0][k] != seen[1][k] for k in range(CLOCKS - 1))
+    late = sum(seen[0][k] != seen[0][k - 1] or seen[1][k] != seen[1][k - 1] for k in range(1, CLOCKS - 1))
+    time, phi1, signs, registered = clocked(swap=True)
+    assert frontend.detector_signs(time, phi1, signs, registered, VDD, 1e-9) == (swapped, CLOCKS - 1)
+    time, phi1, signs, registered = clocked(shift=1)
+    assert frontend.detector_signs(time, phi1, signs, registered, VDD, 1e-9) == (late, CLOCKS - 1)
+    assert swapped > 2 and late > 2
+
+
+def test_signs_registered_on_the_falling_edge_are_counted():
+    # channel 0 then holds the decision of its own clock, channel 1 still the one before
+    changes = sum(a != b for a, b in zip(DECISIONS[0][:CLOCKS - 1], [0] + DECISIONS[0][:CLOCKS - 2]))
+    time, phi1, signs, registered = clocked(sample_delay=PERIOD / 2)
+    assert frontend.detector_signs(time, phi1, signs, registered, VDD, 1e-9) == (changes, CLOCKS - 1)
+
+
+def test_missing_or_unknown_registered_signs_fail():
+    time, phi1, signs, registered = clocked()
+    with pytest.raises(frontend.FrontendError):
+        frontend.detector_signs(time, phi1, signs, {0: registered[0]}, VDD, 1e-9)
+    with pytest.raises(frontend.FrontendError):
+        frontend.detector_signs(time, phi1, {1: signs[1]}, registered, VDD, 1e-9)
+    late_start = {channel: (times[3:], levels[3:]) for channel, (times, levels) in registered.items()}
+    with pytest.raises(frontend.FrontendError):
+        frontend.detector_signs(time, phi1, signs, late_start, VDD, 1e-9)
+    unknown = {0: registered[0], 1: (registered[1][0], registered[1][1].copy())}
+    unknown[1][1][4] = np.nan
+    with pytest.raises(frontend.FrontendError):
+        frontend.detector_signs(time, phi1, signs, unknown, VDD, 1e-9)
+    with pytest.raises(frontend.FrontendError):
+        frontend.detector_signs(time, phi1, signs, registered, VDD, time[-1] - PERIOD / 2)
+
+
+def word_record(codes_at):
+    """trimK and trim_nK as step records holding each (time, code) of codes_at."""
+    record = {}
+    times = np.array([moment for moment, _ in codes_at])
+    for k in range(63):
+        levels = np.array([float(k < code) for _, code in codes_at])
+        record[f"trim{k}"] = (times, levels)
+        record[f"trim_n{k}"] = (times, 1 - levels)
+    return record
+
+
+def test_codes_after_the_start():
+    record = word_record([(0.0, 0), (1e-9, 32)])
+    record = {name: (times, np.where(times == 0, 0.0, levels))
+              for name, (times, levels) in record.items()}
+    assert frontend.detector_codes(record, 63, 2e-9) == (32, 32)
+    assert frontend.detector_codes(word_record([(0.0, 32), (5e-9, 33), (9e-9, 31)]), 63, 1e-9) == (31, 33)
+    assert frontend.detector_codes(word_record([(0.0, 32), (5e-9, 31), (9e-9, 33)]), 63, 1e-9) == (31, 33)
+    assert frontend.detector_codes(word_record([(0.0, 40), (5e-9, 32)]), 63, 6e-9) == (32, 32)
+
+
+def test_a_broken_word_fails():
+    stuck = word_record([(0.0, 32), (5e-9, 33)])
+    stuck["trim_n32"] = (stuck["trim_n32"][0], np.ones(2))
+    with pytest.raises(frontend.FrontendError, match="inverse"):
+        frontend.detector_codes(stuck, 63, 1e-9)
+    straight = word_record([(0.0, 32)])
+    reversed_bits = {f"{name}{k}": straight[f"{name}{62 - k}"] for name in ("trim", "trim_n") for k in range(63)}
+    with pytest.raises(frontend.FrontendError, match="thermometer"):
+        frontend.detector_codes(reversed_bits, 63, 1e-9)
+    missing = word_record([(0.0, 32)])
+    del missing["trim_n17"]
+    with pytest.raises(frontend.FrontendError):
+        frontend.detector_codes(missing, 63, 1e-9)
+
+
+VCD = """$date today $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! logic_clk $end
+$var wire 1 " logic_registered0 $end
+$enddefinitions $end
+$dumpvars
+1!
+0"
+$end
+#2929100
+0!
+#8136600
+1!
+#8141600
+x"
+1"
+"""
+
+
+def test_vcd_steps(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD)
+    record = frontend.read_vcd(path)
+    assert record["logic_clk"][0] == pytest.approx([0, 2.9291e-9, 8.1366e-9], abs=1e-21)
+    assert list(record["logic_clk"][1]) == [1, 0, 1]
+    assert frontend.level_at(record["logic_registered0"], [1e-9, 8.2e-9]).tolist() == [0, 1]
+
+
+@pytest.mark.parametrize("text", [VCD.replace("#8136600", "#81x6600"), VCD.replace("1!\n#8141600", "1?\n#8141600"),
+                                  VCD.replace("$timescale 1 fs $end", ""), VCD.replace("wire 1 !", "wire 2 !"),
+                                  VCD.split("$dumpvars")[0], ""])
+def test_a_garbled_vcd_fails(tmp_path, text):
+    path = tmp_path / "run.vcd"
+    path.write_text(text)
+    with pytest.raises(frontend.FrontendError):
+        frontend.read_vcd(path)
+    with pytest.raises(frontend.FrontendError):
+        frontend.read_vcd(tmp_path / "none.vcd")
