@@ -207,6 +207,16 @@ Every block works at both crossings. The switch's overstress is worst at fast_co
 - The detector bench found three faults in the first RTL, all in its interval arithmetic: the equal test added last_interval and its share in the counter's own width, so it wrapped once the intervals reached 2^26 clocks and missed an equal pair; the rate guard formed GUARD_FACTOR times the threshold in a width that wraps for wide thresholds and narrow counters; and a run length saturated at 15 kept that value when the direction changed. Each sum and product now has the width it needs, and the run length restarts at 1 on a change of direction. None of them acts at the default widths within a record of CI's length, but an interval of 2^26 clocks (0.67 s) can occur in tracking.
 - The plan's hold on differing adjacent sign pairs (R6) was not built. Near DC and half the rate, where offsets flatten the correlation, f[n] is zero whenever adjacent pairs differ, so that hold never changes what the accumulator does. The faster-crossings hold (D1) is what stops a reversed update.
 
+## Detector in the whole-circuit run (frontend)
+
+The frontend bench runs skew_detector in every deck through ngspice's d_cosim with Icarus. Four things went wrong on the first short decks (development runs of the 4-cycle pre-run at tt):
+- A reset held low from time zero was never seen by the logic, because the link sets every input before the logic's processes start; the word stayed unknown and the core saw code 0. The reset source now starts high, falls at 0.1 ns and rises at 2 ns.
+- The XSPICE devices lowered the truncation-error factor from 7 to 1, which nearly doubled the time points (8648 against 4599). The deck sets `xtrtol` back to 7.
+- d_cosim holds every output low at the operating point, so the core started at code 0 and its slow bias still moved both edges by 0.45 ps after 50 ns. Units 0 to 31 now take their level from trim_n through an inverting bridge and units 32 to 62 from trim, which puts the operating point at the reset word.
+- Icarus carries at most 32 bits a port across the link, so the wrapper splits each 63-bit word into three ports of 21 bits.
+
+With these, the pre-run instants agree with the deck driven by sources within 0.02 ps, and the detector costs about 5% of a long run's CPU time (1176 against 1115 CPU-seconds, both decks at once on a loaded machine, 0.18% more time points).
+
 ## CPU time
 
 - ngspice's `rusage` reports analysis time as wall time on this build; each deck prints its own CPU seconds with `shell ps -o cputimes=... -p $$`, and cpu_report sums them.
