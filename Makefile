@@ -8,7 +8,7 @@ RUNS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 # prints the CPU time of a recipe's shell and of every process it waited for
 cpu_times = echo "CPU time of $(1), this shell then every process it waited for (user, system):"; times
 
-.PHONY: all setup frontend model detector reset blocks crossed sensitivity test unit signoff pending converge dtbg layout merged layout-plot plots clean
+.PHONY: all setup frontend model detector reset flow blocks crossed sensitivity test unit signoff pending converge dtbg layout merged layout-plot plots clean
 
 all: test
 
@@ -33,6 +33,10 @@ detector:
 
 reset:
 	benches/reset/run.sh build/reset
+
+# detector through the stock OpenROAD flow on sky130_fd_sc_hd, timed at slow and fast
+flow: setup
+	flow/run.sh build/flow
 
 BLOCK_CORNERS ?= tt ss ff
 
