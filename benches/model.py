@@ -230,7 +230,7 @@ def main():
               f"{item['acquire'] + item['track']} clocks, cpu {cpu:.1f} s, start {item['start']}, "
               f"best {verdict['best']}, final {record['final']}, span {record['lowest']} to "
               f"{record['highest']}, mean {loop.mean_code(record['occupancy']):.2f}, within one code {near:.2f}, "
-              f"held {record['held']}, settled skew {loop.residual_ps(occupancy, delay_ps, item['skew']):+.2f} ps"
+              f"held {record['held']}, settled skew {loop.residual_ps(record['occupancy'], delay_ps, item['skew']):+.2f} ps"
               f"{residual}{spur}{calibrated}"
               + (f", FAILS {' '.join(failed)}" if failed else ""))
 

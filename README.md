@@ -24,9 +24,22 @@ The technique follows the thesis "Mixed-signal clock-skew calibration in time-in
 | `channel` | spice/channel.spice | Two switches, two 1 pF cap_mim_m3_1 hold capacitors and one comparator. |
 | `abbtrim` | spice/abbtrim.spice | The front end, with estimated wire loads on the nets between blocks. |
 
-The trim core (`dtbg`, `dtsec_pair` with both converters, and `nonoverlap`, each a cell of its own) is drawn in Magic by layout/trimcore.tcl, and the benches simulate its extracted netlist. The detector logic and the real-number model of the calibration loop are not built yet. signoff/pending lists every part and row that is still open.
+The trim core (`dtbg`, `dtsec_pair` with both converters, and `nonoverlap`, each a cell of its own) is drawn in Magic by layout/trimcore.tcl, and the benches simulate its extracted netlist. The detector, `skew_detector` (rtl/skew_detector.sv), is synthesisable SystemVerilog. It runs inside the whole-circuit frontend bench through ngspice's d_cosim, inside a sample-level model of both channels (model/abbtrim_model.sv) for the loop's long records, and through the stock OpenROAD flow on sky130_fd_sc_hd (flow/). signoff/pending lists every part and row that is still open.
 
-The detector, `skew_detector`, will hold the word in three cases besides normal tracking, because the sign detector has blind spots. A rate guard holds it when the threshold is reached faster than any skew inside the range can cause (a tone coherent with the clock on a short raster). It restores the starting word and holds when several steps in one direction do not reduce the accumulation rate (coherent tones on long rasters, such as 5.1 MHz, which is 51/2000 of 200 MS/s). And it restores the earlier word and holds when threshold crossings come faster while the word moves the way they command, which is how comparator offsets that reverse the update show up (a 1 MHz tone at 0.16 V peak with offsets of +5 and -5 mV).
+The detector holds the word in three cases besides normal tracking, because the sign detector has blind spots. A rate guard holds it when the threshold is reached faster than any skew inside the range can cause (a tone coherent with the clock on a short raster). It restores the starting word and holds when several steps in one direction do not reduce the accumulation rate (coherent tones on long rasters, such as 5.1 MHz, which is 51/2000 of 200 MS/s). And it restores the earlier word and holds when threshold crossings come faster while the word moves the way they command, which is how comparator offsets that reverse the update show up (a 1 MHz tone at 0.16 V peak with offsets of +5 and -5 mV).
+
+## Ports of `skew_detector`
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | Rising edge of `phi1` |
+| `rst_n` | input | Asynchronous reset, active low; the word resets to code 32 |
+| `sign0`, `sign1` | input | Comparator decisions, registered on `clk` |
+| `enable` | input | Low clears the accumulator, the run counters and a hold |
+| `gear` | input | 0 for acquisition (threshold 2048), 1 for tracking (threshold 32768) |
+| `trim[62:0]` | output | Thermometer word |
+| `trim_n[62:0]` | output | Inverse of `trim`, for the unit switches |
+| `held` | output | The word is held after a restore |
 
 ## Ports of `abbtrim`
 
@@ -95,7 +108,7 @@ The whole run took 426 CPU-minutes (every process, user and system, as the shell
 Two commands cover normal use:
 
 ```
-make frontend   # the whole front end at tt; prints its figures
+make frontend   # the whole front end at tt, with its detector logic; prints its figures
 make test       # every test: measurement tests, then signoff run on each configuration
 ```
 
@@ -103,6 +116,10 @@ make test       # every test: measurement tests, then signoff run on each config
 
 | Target | What it does |
 |---|---|
+| `make model` | the calibration loop at tt: block simulations, then the model's 89 records |
+| `make detector` | the detector's self-checking bench in Verilator |
+| `make reset` | the detector's reset test in Icarus |
+| `make flow` | the detector through the stock OpenROAD flow, with timing at the slow and fast corners |
 | `make converge` | each bench at tt beside a run at half its reltol and time step |
 | `make blocks` | the block benches in benches/blocks at tt, ss and ff (the clock-path bench prints the vcs ripple and time constant) |
 | `make crossed` | the block benches where the ranges cross: slow transistors with low resistors and capacitors, hot, 1.62 V, and fast ones with high resistors and capacitors, cold, 1.98 V |
@@ -113,7 +130,7 @@ make test       # every test: measurement tests, then signoff run on each config
 | `make layout-plot` | the picture of the drawn trim core in doc/plots |
 | `make plots` | the datasheet plots from the last signoff run |
 
-The project needs these tools on the machine: ngspice 45, Magic and KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every bench against the specification's limits in signoff/abbtrim.limits.toml. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 with its d_cosim link to Icarus, Magic and KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every bench against the specification's limits in signoff/abbtrim.limits.toml. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Each deck prints its own CPU time with `shell ps -o cputimes=...`, because ngspice's `rusage` reports analysis time as wall time on this build; tools/cpu_report.py adds them up.
 

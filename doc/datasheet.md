@@ -1,6 +1,6 @@
 # Abbtrim datasheet
 
-Abbtrim is a two-channel time-interleaved track-and-hold front end in SKY130. The channels sample a shared differential input at 100 MS/s each, on opposite crossings of a 100 MHz clock, and channel 1's sampling instant is trimmed by a 63-unit thermometer word. Each channel has a sign comparator whose decisions feed the skew-calibration loop. The loop's logic is not part of this release.
+Abbtrim is a two-channel time-interleaved track-and-hold front end in SKY130. The channels sample a shared differential input at 100 MS/s each, on opposite crossings of a 100 MHz clock, and channel 1's sampling instant is trimmed by a 63-unit thermometer word. Each channel has a sign comparator whose decisions feed the skew-calibration loop, `skew_detector`, which sets the word in the background from the two sign bits alone.
 
 All figures are from ngspice simulations with the kit's models, from the CI run named in the README, unless a line names another run. The source column says which netlist: "extracted" is the drawn trim core (dtbg, dtsec_pair with both converters, nonoverlap) with its wiring capacitance, together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Trim and HD3 figures are also taken at -40, 27 and 125 C at each corner.
 
@@ -54,6 +54,49 @@ The drawn trim core (layout/trimcore.tcl, drawn by `make layout`, picture by `ma
 
 ![trim core layout](plots/trimcore_layout.png)
 
-## Not in this release
+## Calibration loop
 
-The skew detector logic and the real-number model of the calibration loop are not built. The list of open items is kept in signoff/pending.
+The detector registers both sign bits on each rising edge of `phi1`, filters the interleaved signs with 1 - z^-2 and accumulates the product of each filtered sign with the one before, with channel 1's terms counted positive and channel 0's negative. Each time the sum passes the threshold it clears and moves the word one code, up for a negative sum. Start-up runs with `gear` low (threshold 2048) and tracking with `gear` high (threshold 32768). With channel 1 late by 10 ps, a 45 MHz tone takes the word from code 32 to its best code in about 10 ms (1e6 channel clocks), and from a rail in about 40 ms; a band-limited random input takes about twice as long. In tracking the word stays within one code of its best code more than 99% of the time.
+
+The loop's figures come from the model: the detector's RTL inside a sample-level model of both channels, whose trim table, switch cubic term, kT/C noise (an estimate from .noise) and comparator offset sigma come from block simulations at the same corner. The model's trim step agrees with the extracted clock path within 2% at five codes.
+
+| Parameter | ss | tt | ff | Unit | Source |
+|---|---|---|---|---|---|
+| Residual skew after convergence, worst case | RS_SS | 0.369 | RS_FF | ps | model |
+| Skew image at 90 MHz after convergence | SP_SS | -72.5 | SP_FF | dBc | model |
+| Model step against extracted, worst of five codes | SE_SS | 1.83 | SE_FF | % | model, extracted |
+| Comparator offset sigma, 10 seeds | OS_SS | 3.75 | OS_FF | mV | schematic |
+| kT/C noise of the differential held value (estimate from .noise) | KT_SS | 85.4 | KT_FF | uV rms | schematic |
+
+The residual is the time average of the skew over the last 60 million clocks of an 80-million-clock tracking record, the worst over 45 and 90 MHz tones, a random input, 45.01 MHz and 45 MHz plus 1 kHz, each with channel 1 late by 10.3 ps or early by 9.6 ps. The image is read over the last 8192 clocks of the 90 MHz records, so it shows the word's code at that moment and not the time average.
+
+The loop calibrates non-coherent tones from 45 to 95 MHz from full scale down to -20 dBFS, and band-limited random inputs, with comparator offsets of up to two sigma of either sign. Outside that range it holds its word or moves it slowly, and it never reaches a rail in the model's cases:
+- Tones exactly coherent with the clock on a short raster (45 and 90 MHz) carry no skew information. The rate guard holds the word, because their accumulation rate is far above what any skew within the trim range can cause.
+- A coherent tone on a long raster (5.1 MHz, 51/2000 of 200 MS/s) either trips the equal-rate hold, which restores the starting word, or pulls the word to a wrong code whose rate falls like that of a real skew. In the model the word settled 11 codes (about 16 ps) from its best code at one of four phases.
+- Near DC the sign correlation per picosecond is small: at 5 MHz the word moves about one code in 1e7 clocks (0.1 s) and did not reach its best code within the record.
+- Near half the rate, a large input offset (80 mV at 90 or 95 MHz) or equal two-sigma comparator offsets at -20 dBFS and 95 MHz reverse the update. The faster-crossings hold then restores the earlier word.
+
+## Detector logic
+
+| Figure | Value | Source |
+|---|---|---|
+| Self-checking bench | 0 failures in 1.4e8 checks over 6.3 million clocks | Verilator |
+| Reset test | 0 unknown output bits | Icarus |
+| Registered signs against the comparators, whole-circuit run | 0 errors | transistors with the RTL |
+| Cells on sky130_fd_sc_hd | 2509, 17,600 um^2 | stock OpenROAD flow |
+| Setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0.448 and 0.201 ns | with a 5% derate |
+| Setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 2.750 and 0.235 ns | with a 5% derate |
+
+The flow constrains the sign inputs to change no earlier than 0.35 ns after `phi1` rises, which is the smallest sample-to-fire time (646.5 ps, hd3 bench, ff -40 C) less an assumed largest non-overlap gap of 300 ps. The word must reach the core 4 ns after `clk`, 1 ns before channel 1 samples.
+
+## Loop curves
+
+The word and the skew against time from the model at tt, for four starts:
+
+![loop word](plots/loop_word.png)
+
+The interleaved output spectrum at 90 MHz from the model at tt, at code 32 with 10.3 ps of skew and after calibration (the image at 10 MHz falls from -50.7 dBc into the noise; the tone at 70 MHz is the switch's third harmonic):
+
+![spectrum](plots/spectrum_90mhz.png)
+
+The open items are kept in signoff/pending.
