@@ -24,12 +24,19 @@ RATE = 200e6
 
 
 def trim_curves(spec, out):
+    """The extracted trim bench at the extreme points and at tt, and the model's table from the
+    block simulations at the same corners (dashed)."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
-    for point, vdd in (("ss_temp_-40", 1.62), ("tt_temp_27", 1.8), ("ff_temp_125", 1.98)):
+    for point, vdd, corner in (("ss_temp_-40", 1.62, "ss"), ("tt_temp_27", 1.8, "tt"),
+                               ("ff_temp_125", 1.98, "ff")):
         moments, steps, _ = trim_post.instants(spec / "trim" / point / "trim.txt", vdd)
         moved = (moments[trim_post.MID] - moments) * 1e12
-        left.plot(np.arange(trim_post.CODES), moved, label=point.replace("_temp_", ", ") + " C")
-        right.plot(np.arange(1, trim_post.CODES), steps * 1e12, ".", markersize=3)
+        line, = left.plot(np.arange(trim_post.CODES), moved, label=point.replace("_temp_", ", ") + " C")
+        right.plot(np.arange(1, trim_post.CODES), steps * 1e12, ".", markersize=3, color=line.get_color())
+        delay = np.array(json.loads((spec / "model" / corner / "blocks.json").read_text())["delay_ps"])
+        left.plot(np.arange(delay.size), -delay, "--", linewidth=0.8, color=line.get_color())
+        right.plot(np.arange(1, delay.size), delay[:-1] - delay[1:], "-", linewidth=0.6,
+                   color=line.get_color())
     left.set_xlabel("trim code")
     left.set_ylabel("sampling instant earlier than code 32 (ps)")
     left.legend(fontsize=7)

@@ -56,7 +56,7 @@ The detector holds the word in three cases besides normal tracking, because the 
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit cd8058b (`make test`, 21 December 2026), which ended SIGNOFF OPEN for abbtrim (every miss on the pending list) and SIGNOFF PASS for trimcore. The source column says which netlist made the figure: "extracted" is the drawn trim core with its wiring capacitance (merged by tools/merge_parallel.py) together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. signoff labels every abbtrim row "on the schematic" because the switches and comparators have no layout. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
+Every figure below comes from the CI run on a clean clone of commit b68688c (`make test`, 21 December 2026, run alone on eight cores), which ended SIGNOFF OPEN for abbtrim (its one miss, switch_stress, on the pending list), with the three planted faults of abbtrim caught. The source column says which netlist made the figure: "extracted" is the drawn trim core with its wiring capacitance (merged by tools/merge_parallel.py) together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. signoff labels every abbtrim row "on the schematic" because the switches and comparators have no layout. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
 
 | Row | Limit | tt, 27 C | Worst, where | Source | Status |
 |---|---|---|---|---|---|
@@ -66,11 +66,11 @@ Every figure below comes from the CI run on a clean clone of commit cd8058b (`ma
 | Trim range below mid code (trim_range_below) | at least 20 ps | 41.93 ps | 38.03 ps, ss 125 C | extracted | met |
 | Untrimmed skew sigma, 30 seeds (untrimmed_skew_sigma) | at most 5 ps | 2.74 ps | (tt only) | extracted | met |
 | Switch HD3 (switch_hd3) | at most -60 dBc | -75.55 dBc | -73.03 dBc, ff -40 C | extracted | met |
-| Shift error, tt (frontend_shift_tt) | at most 2 ps | 0.193 ps | (tt only) | extracted | met |
-| Injected shift, tt (frontend_injected_tt) | 9 to 11 ps | 9.68, 9.70 ps | (tt only) | extracted | met |
+| Shift error, tt (frontend_shift_tt) | at most 2 ps | 0.169, 0.203 ps | (tt only) | extracted | met |
+| Injected shift, tt (frontend_injected_tt) | 9 to 11 ps | 9.67, 9.71 ps | (tt only) | extracted | met |
 | Decision errors, tt (frontend_decisions_tt) | 0 | 0 | (tt only) | extracted | met |
-| Shift error (frontend_shift) | at most 2 ps | 0.193 ps | 0.237 ps, ff | extracted | met at every corner |
-| Injected shift (frontend_injected) | 9 to 11 ps | 9.68, 9.70 ps | 9.68 ps, tt | extracted | met at every corner |
+| Shift error (frontend_shift) | at most 2 ps | 0.169, 0.203 ps | 0.235 ps, ff | extracted | met at every corner |
+| Injected shift (frontend_injected) | 9 to 11 ps | 9.67, 9.71 ps | 9.67 ps, tt; 10.11 ps, ss | extracted | met at every corner |
 | Decision errors (frontend_decisions) | 0 | 0 | 0 | extracted | met at every corner |
 | Analog power (analog_power) | at most 5 mW | 3.37 mW | (tt only) | extracted | met |
 | Switch non-overlap, frontend (project row) | at least 100 ps | 203.5 ps | 181.4 ps, ff | extracted | met |
@@ -81,27 +81,42 @@ Every figure below comes from the CI run on a clean clone of commit cd8058b (`ma
 | Channel offset sigma, 30 seeds (project row) | at most 5 mV | 3.23 mV | (tt only) | schematic | met |
 | Trim core step at mid code (trimcore_step, project row) | 0.6 to 2.0 ps | 1.118 ps | 1.189 ps, ss | extracted | met |
 | Trim core DRC, LVS and capacitance extraction | clean | | | layout | DRC clean in the kit's KLayout deck and Magic's rules (antenna and density rules not run), LVS matched, capacitance extracted |
-| Residual skew (residual_skew), stretch 0.5 ps | at most 1.0 ps | | | | model not built; pending |
-| Interleaving spur at 90 MHz, stretch | at most -72 dBc | | | | model not built |
-| Model trim step against extracted (model_step_agreement) | at most 15% | | | | model not built; pending |
-| Model update sign, convergence | 0 errors | | | | model not built; pending |
-| Detector bench, reset test, flow rows | | | | | logic not built; pending |
+| Residual skew (residual_skew) | at most 1.0 ps | 0.369 ps | 0.667 ps, ss | model | met |
+| Residual skew, stretch (residual_skew_stretch) | at most 0.5 ps | 0.369 ps | 0.667 ps, ss | model | missed at ss; a stretch row gates nothing |
+| Interleaving spur at 90 MHz, stretch (interleaving_spur_stretch) | at most -72 dBc | -72.49 dBc | -72.49 dBc, tt | model | met |
+| Model trim step against extracted (model_step_agreement) | at most 15% | 1.83% | 1.85%, ss | model against extracted | met |
+| Model update sign (model_update_sign) | 0 | 0 | 0 | model | met at every corner |
+| Model convergence (model_convergence) | 0 | 0 | 0 | model | met at every corner |
+| Model run-away (model_runaway, project row) | 0 | 0 | 0 | model | met at every corner |
+| Model trim units with trim equal to trim_n (model_switch_faults, project row) | 0 | 0 | 0 | model | met at every corner |
+| Switch HD3 in its own bench (switch_block_hd3, project row) | at most -60 dBc | -76.30 dBc | -76.30 dBc, tt | schematic | met |
+| Detector registered signs in the frontend (frontend_detector_signs, project row) | 0 | 0 | 0 at every corner | extracted with the RTL | met |
+| Detector bench failures and checks (detector_bench, detector_bench_checks) | 0, at least 1000 | 0 of 144,706,284 | | RTL in Verilator | met |
+| Detector reset test (detector_reset) | 0 unknown outputs | 0 | | RTL in Icarus | met |
+| Route violations (flow_violations) | 0 | 0 | | stock OpenROAD flow | met |
+| Derate (flow_derate) | at least 5% | 5% | | stock OpenROAD flow | met |
+| Setup and hold slack, slow (flow_setup_slow, flow_hold_slow) | at least 0 ns | 0.448, 0.201 ns | | ss, 100 C, 1.60 V | met |
+| Setup and hold slack, fast (flow_setup_fast, flow_hold_fast) | at least 0 ns | 2.750, 0.235 ns | | ff, -40 C, 1.95 V | met |
 
 Other figures of the same run: at ss the front end draws 2.75 mW and at ff 4.49 mW; the smallest held magnitude is 37.7 mV (at least 35 mV wanted). The trim core's skew at code 32 without mismatch is -0.131 ps at tt on the drawn and extracted core (trimcore bench), against -0.055 ps on the schematic with the earlier starved-node capacitor (development run). The trim bench reads each step between two copies of the abbtrim on one time grid, at reltol 3e-5; its convergence check against 1.5e-5 passes at ff, -40 C and ss, 125 C, the points nearest the step limits (development runs, figures in the design notes). The untrimmed skew sigma has read 1.72, 2.37 and 2.74 ps in the CI runs of commits 16452d1, 91aded0 and cd8058b, as the netlist changed and each seed drew other values; the design notes discuss it. The planted faults are caught: a narrow comparator input pair fails channel_offset_sigma, and a via dropped from dtsec_pair's layout fails LVS.
 
-The CPU time of each bench, as CI printed it, with up to eight runs sharing the machine's eight cores (and, for the first 45 minutes, two development runs beside them):
+The CPU time of each bench, as CI printed it for the run of commit b68688c, made alone on eight cores on a clean clone:
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| abbtrim frontend | 3 | 165.1 | 56.5 |
-| abbtrim hd3 | 9 | 24.7 | 3.0 |
-| abbtrim offset | 30 | 2.5 | 0.1 |
-| abbtrim skew | 30 | 17.7 | 0.7 |
-| abbtrim trim | 9 | 205.6 | 24.8 |
-| trimcore trimcore | 3 | 2.8 | 1.0 |
-| total | | 418.4 | |
+| abbtrim frontend (with the detector through d_cosim) | 3 | 196.2 | 67.7 |
+| abbtrim trim | 9 | 246.1 | 30.7 |
+| abbtrim model | 3 | 33.4 | 11.4 |
+| abbtrim hd3 | 9 | 32.9 | 4.0 |
+| abbtrim skew | 30 | 24.3 | 0.8 |
+| abbtrim flow | 1 | 8.3 | 8.3 |
+| abbtrim offset | 30 | 4.1 | 0.1 |
+| abbtrim switch | 3 | 1.6 | 0.5 |
+| abbtrim detector | 1 | 0.7 | 0.7 |
+| abbtrim reset | 1 | 0.0 | 0.0 |
+| abbtrim, every process of its signoff run | | 555.9 | |
 
-The whole run took 426 CPU-minutes (every process, user and system, as the shell's `times` printed it) and 63 minutes of wall time on eight cores. The frontend's long runs are three records of 106 periods of the whole front end at each corner, at the reltol of 3e-5 that its convergence check needs; the trim bench simulates two copies of the abbtrim at 3e-5, which its check needs. The plan's 200 CPU-minutes are missed by more than a factor of two: on a machine with two cores this CI would take well over three hours, over its 120-minute limit. The pending list states this with the four attempts made, which the design notes record.
+The signoff run of abbtrim took 552.6 CPU-minutes of user time and 3.3 of system time (the shell's `times`), including the three planted faults. The same frontend and trim benches took 82 and 145 CPU-minutes in a clean-clone run of commit be3170d; in this run signoff started the nine frontend records, the nine trim points and the model's nine case workers together, about 30 processes on eight cores, and the CPU time of each grew with that load. The plan's 200 CPU-minutes are missed by more than a factor of two, and on a machine with two cores this CI would take well over its 120-minute limit. The pending list states this with the attempts made, which the design notes record.
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 Abbtrim is a two-channel time-interleaved track-and-hold front end in SKY130. The channels sample a shared differential input at 100 MS/s each, on opposite crossings of a 100 MHz clock, and channel 1's sampling instant is trimmed by a 63-unit thermometer word. Each channel has a sign comparator whose decisions feed the skew-calibration loop, `skew_detector`, which sets the word in the background from the two sign bits alone.
 
-All figures are from ngspice simulations with the kit's models, from the CI run named in the README, unless a line names another run. The source column says which netlist: "extracted" is the drawn trim core (dtbg, dtsec_pair with both converters, nonoverlap) with its wiring capacitance, together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Trim and HD3 figures are also taken at -40, 27 and 125 C at each corner.
+All figures are from ngspice simulations with the kit's models, and the loop's from the model and the logic's own benches, from the CI run named in the README (commit b68688c), unless a line names another run. The source column says which netlist: "extracted" is the drawn trim core (dtbg, dtsec_pair with both converters, nonoverlap) with its wiring capacitance, together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 125 C, low). Trim and HD3 figures are also taken at -40, 27 and 125 C at each corner.
 
 ## Operating conditions
 
@@ -40,7 +40,7 @@ The untrimmed skew sigma is 2.74 ps, so at three sigma the calibration loop uses
 
 ## Curves
 
-Channel 1's sampling instant against the trim code, and the step at each code, at the extreme points and at tt (trim bench):
+Channel 1's sampling instant against the trim code, and the step at each code, at the extreme points and at tt: the extracted trim bench (solid lines and dots) and the model's table from the block simulations at the same corner (dashed lines and thin lines), which lie within 0.03 ps a step of each other:
 
 ![trim curve](plots/trim_curve.png)
 
@@ -56,19 +56,19 @@ The drawn trim core (layout/trimcore.tcl, drawn by `make layout`, picture by `ma
 
 ## Calibration loop
 
-The detector registers both sign bits on each rising edge of `phi1`, filters the interleaved signs with 1 - z^-2 and accumulates the product of each filtered sign with the one before, with channel 1's terms counted positive and channel 0's negative. Each time the sum passes the threshold it clears and moves the word one code, up for a negative sum. Start-up runs with `gear` low (threshold 2048) and tracking with `gear` high (threshold 32768). With channel 1 late by 10 ps, a 45 MHz tone takes the word from code 32 to its best code in about 10 ms (1e6 channel clocks), and from a rail in about 40 ms; a band-limited random input takes about twice as long. In tracking the word stays within one code of its best code more than 99% of the time.
+The detector registers both sign bits on each rising edge of `phi1`, filters the interleaved signs with 1 - z^-2 and accumulates the product of each filtered sign with the one before, with channel 1's terms counted positive and channel 0's negative. Each time the sum passes the threshold it clears and moves the word one code, up for a negative sum. Start-up runs with `gear` low (threshold 2048) and tracking with `gear` high (threshold 32768). With channel 1 about 10 ps late or early, a full-scale 45 or 90 MHz tone brings the word within one code of its best code in 23 to 32 ms (2.3 to 3.2 million channel clocks) from code 32 and in 34 to 48 ms from code 0 or 63. A band-limited random input takes 36 to 54 ms from code 32 and 54 to 107 ms from a rail. Over the tracking records the word spends at least 98.8% of the time within one code of its best code.
 
-The loop's figures come from the model: the detector's RTL inside a sample-level model of both channels, whose trim table, switch cubic term, kT/C noise (an estimate from .noise) and comparator offset sigma come from block simulations at the same corner. The model's trim step agrees with the extracted clock path within 2% at five codes.
+The loop's figures come from the model: the detector's RTL inside a sample-level model of both channels, whose trim table, switch cubic term, kT/C noise (an estimate from .noise) and comparator offset sigma come from block simulations at the same corner. The model's trim step agrees with the extracted clock path within 1.9% at five codes (codes 0, 15, 31, 47 and 62).
 
 | Parameter | ss | tt | ff | Unit | Source |
 |---|---|---|---|---|---|
-| Residual skew after convergence, worst case | RS_SS | 0.369 | RS_FF | ps | model |
-| Skew image at 90 MHz after convergence | SP_SS | -72.5 | SP_FF | dBc | model |
-| Model step against extracted, worst of five codes | SE_SS | 1.83 | SE_FF | % | model, extracted |
-| Comparator offset sigma, 10 seeds | OS_SS | 3.75 | OS_FF | mV | schematic |
-| kT/C noise of the differential held value (estimate from .noise) | KT_SS | 85.4 | KT_FF | uV rms | schematic |
+| Residual skew after convergence, worst case | 0.667 | 0.369 | 0.320 | ps | model |
+| Skew image at 90 MHz after convergence | -83.7 | -72.5 | -83.6 | dBc | model |
+| Model step against extracted, worst of five codes | 1.85 | 1.83 | 1.49 | % | model, extracted |
+| Comparator offset sigma, 10 seeds (the model's own run) | 4.94 | 3.75 | 3.43 | mV | schematic |
+| kT/C noise of the differential held value (estimate from .noise) | 71.4 | 85.4 | 104.5 | uV rms | schematic |
 
-The residual is the time average of the skew over the last 60 million clocks of an 80-million-clock tracking record, the worst over 45 and 90 MHz tones, a random input, 45.01 MHz and 45 MHz plus 1 kHz, each with channel 1 late by 10.3 ps or early by 9.6 ps. The image is read over the last 8192 clocks of the 90 MHz records, so it shows the word's code at that moment and not the time average.
+The stretch residual of 0.5 ps is missed at ss, where the random input's worst case reads 0.667 ps. The residual is the time average of the skew over the last 60 million clocks of an 80-million-clock tracking record, the worst over 45 and 90 MHz tones, a random input, 45.01 MHz and 45 MHz plus 1 kHz, each with channel 1 late by 10.3 ps or early by 9.6 ps. The image is read over the last 8192 clocks of the 90 MHz records, so it shows the word's code at that moment and not the time average.
 
 The loop calibrates non-coherent tones from 45 to 95 MHz from full scale down to -20 dBFS, and band-limited random inputs, with comparator offsets of up to two sigma of either sign. Outside that range it holds its word or moves it slowly, and it never reaches a rail in the model's cases:
 - Tones exactly coherent with the clock on a short raster (45 and 90 MHz) carry no skew information. The rate guard holds the word, because their accumulation rate is far above what any skew within the trim range can cause.

@@ -232,3 +232,4 @@ With these, the pre-run instants agree with the deck driven by sources within 0.
 - The frontend's injection search now loads both clock nets in one run and starts from a first guess that follows the supply, so at tt it ends after one run of six cycles where it took four, and the pre-run is four cycles long in place of ten. That takes about 9% of the frontend's time points.
 - The trim bench's second copy at 3e-5 (see Trim bench), which its convergence check needs, doubles its CPU time: 206 CPU-minutes in the CI run of commit cd8058b against 93 in that of commit 16452d1.
 - What is left would change the benches rather than the simulator: fewer cycles than the specification's 100 in the frontend, or a clock path without its real loads in the trim bench. Neither is taken. The trim bench's remedy may serve the frontend too: its runs with and without injection as three copies in one process share their time points, so the shift, a difference between them, may hold at reltol 1e-4. The process would then take three times the wall time of one run. Not tried yet.
+- The calibration loop's parts in the CI run of commit b68688c: the model bench 10.9 to 11.4 CPU-minutes a corner (block simulations about 3.4, of which the ten offset seeds 1.1 and the extracted five-code path 1.4; the 89 Verilator records about 7.5), the flow 8.3 (mostly detailed and global routing), the detector bench 0.7, the switch bench 0.5 a corner. The model's records cost about 0.25 us a channel clock: two Verilator evaluations a clock, whose scheduling overhead is about half of it. A build with every signal public (for loading the starting word) was five times slower; only the detector's word register is public now.
