@@ -56,7 +56,7 @@ The detector holds the word in three cases besides normal tracking, because the 
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit b68688c (`make test`, 21 December 2026, run alone on eight cores), which ended SIGNOFF OPEN for abbtrim (its one miss, switch_stress, on the pending list), with the three planted faults of abbtrim caught. The source column says which netlist made the figure: "extracted" is the drawn trim core with its wiring capacitance (merged by tools/merge_parallel.py) together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. signoff labels every abbtrim row "on the schematic" because the switches and comparators have no layout. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
+Every figure below comes from the CI run on a clean clone of commit b68688c (`make test`, 21 December 2026, run alone on eight cores), which ended SIGNOFF OPEN for abbtrim (its one miss, switch_stress, on the pending list), with the three planted faults of abbtrim caught, and SIGNOFF PASS for trimcore (DRC, LVS, extraction, trimcore_step and its planted layout fault). The source column says which netlist made the figure: "extracted" is the drawn trim core with its wiring capacitance (merged by tools/merge_parallel.py) together with the schematics of the switches and comparators; "schematic" is the hand-written netlists with junction areas and estimated wire loads. signoff labels every abbtrim row "on the schematic" because the switches and comparators have no layout. "Worst" is the worst point over the corners (tt, ss and ff) and, where the row says so, over -40, 27 and 125 C at each corner.
 
 | Row | Limit | tt, 27 C | Worst, where | Source | Status |
 |---|---|---|---|---|---|
@@ -114,9 +114,10 @@ The CPU time of each bench, as CI printed it for the run of commit b68688c, made
 | abbtrim switch | 3 | 1.6 | 0.5 |
 | abbtrim detector | 1 | 0.7 | 0.7 |
 | abbtrim reset | 1 | 0.0 | 0.0 |
-| abbtrim, every process of its signoff run | | 555.9 | |
+| trimcore trimcore | 3 | 2.6 | 0.9 |
+| total of the benches | | 550.3 | |
 
-The signoff run of abbtrim took 552.6 CPU-minutes of user time and 3.3 of system time (the shell's `times`), including the three planted faults. The same frontend and trim benches took 82 and 145 CPU-minutes in a clean-clone run of commit be3170d; in this run signoff started the nine frontend records, the nine trim points and the model's nine case workers together, about 30 processes on eight cores, and the CPU time of each grew with that load. The plan's 200 CPU-minutes are missed by more than a factor of two, and on a machine with two cores this CI would take well over its 120-minute limit. The pending list states this with the attempts made, which the design notes record.
+The whole run took 560 CPU-minutes (every process, user and system, as the shell's `times` printed it, the planted faults included) and 75 minutes of wall time on eight cores. The same frontend and trim benches took 82 and 145 CPU-minutes in a clean-clone run of commit be3170d; in this run signoff started the nine frontend records, the nine trim points and the model's nine case workers together, about 30 processes on eight cores, and the CPU time of each grew with that load. The plan's 200 CPU-minutes are missed by more than a factor of two, and on a machine with two cores this CI would take well over its 120-minute limit. The pending list states this with the attempts made, which the design notes record.
 
 ## Using it
 
