@@ -182,6 +182,20 @@ Rclockp clockp_source clkp 50
 Rclockn clockn_source clkn 50"""
 
 
+def converter_path():
+    """Both drawn converters and the non-overlap gates with the abbtrim netlist's wire estimates."""
+    return """Xconverters clkp clkn vcs0 vcs1 r0 r1 vdd 0 dtsec_pair
+Xgap r0 r1 phi0 phi1 vdd 0 nonoverlap
+
+* wire estimates of the abbtrim netlist, and each switch drive's load as in trimcore
+Cwclkp clkp 0 20f
+Cwclkn clkn 0 20f
+Cwvcs0 vcs0 0 20f
+Cwvcs1 vcs1 0 20f
+Cwr0 r0 0 5f
+Cwr1 r1 0 5f"""
+
+
 def transient_step():
     return f"{100e-12 * SCALE:.3g}"
 
@@ -301,16 +315,7 @@ Rbias0 bias0 vcs0 {network['rshunt0_ohm']:.6g}
 Cbias0 vcs0 0 {network['cshunt0_f']:.6g}
 Ccouple vcs0 vcs1 {network['ccouple_f']:.6g}
 
-Xconverters clkp clkn vcs0 vcs1 r0 r1 vdd 0 dtsec_pair
-Xgap r0 r1 phi0 phi1 vdd 0 nonoverlap
-
-* wire estimates of the abbtrim netlist, and each switch drive's load as in trimcore
-Cwclkp clkp 0 20f
-Cwclkn clkn 0 20f
-Cwvcs0 vcs0 0 20f
-Cwvcs1 vcs1 0 20f
-Cwr0 r0 0 5f
-Cwr1 r1 0 5f
+{converter_path()}
 Cphi0 phi0 0 {PHI_LOAD}
 Cphi1 phi1 0 {PHI_LOAD}
 .ends point
@@ -372,16 +377,7 @@ Von on 0 {vdd}
 Ibias ibias 0 10u
 {clock_sources()}
 Xbias ibias {ports} vcs0 vcs1 vdd 0 dtbg
-Xconverters clkp clkn vcs0 vcs1 r0 r1 vdd 0 dtsec_pair
-Xgap r0 r1 phi0 phi1 vdd 0 nonoverlap
-
-* wire estimates of the abbtrim netlist, and each switch drive's load as in trimcore
-Cwclkp clkp 0 20f
-Cwclkn clkn 0 20f
-Cwvcs0 vcs0 0 20f
-Cwvcs1 vcs1 0 20f
-Cwr0 r0 0 5f
-Cwr1 r1 0 5f
+{converter_path()}
 Cwibias ibias 0 10f
 Cphi0 phi0 0 {PHI_LOAD}
 Cphi1 phi1 0 {PHI_LOAD}
