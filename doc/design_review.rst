@@ -132,6 +132,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Each unit steers between vcs1 and a park node through a complementary pair of PMOS switches (its bit and a local inverse); the park node, a half replica fed by 80 units plus the parked ones, stays within 0.1 V of vcs1 over the code range.
      - The static-run comparison of R11.
+   * - R34
+     - Datasheet: a word arriving 4 ns after ``clk`` was said to act 1 ns later; that sample takes little or none of the step.
+     - minor
+     - Datasheet corrected: full effect one period later.
+     - Not covered by a bench.
    * - D1
      - Non-coherent tone near 1 MHz, 0.16 V peak, comparator offsets of +5 and -5 mV: the zero crossings of the channels lie 10 ns apart, the update reverses, and the word walks to a rail 31 to 42 ps off. The hold on differing adjacent pairs never acts, because then f[n] is zero anyway.
      - serious

@@ -47,10 +47,11 @@ set_false_path -hold -from $setting_ports
 set_input_delay -clock clk -min $earliest [get_ports rst_n]
 set_input_delay -clock clk -max $latest_channel0 [get_ports rst_n]
 
-# Output budget: the word must reach the unit switches 4 ns after clk, which
-# leaves 1 ns for the converter's current to settle before channel 1 samples
-# 5 ns after clk. The required time counts back from the next clk edge, so the
-# delay is 10 - 4 = 6 ns. A change right after clk is harmless.
+# Output budget: the word must reach the unit switches 4 ns after clk. It takes
+# full effect at channel 1's sample one period later, not at the sample 1 ns
+# after its arrival (the datasheet, section Detector logic). The required time
+# counts back from the next clk edge, so the delay is 10 - 4 = 6 ns. A change
+# right after clk is harmless.
 set word_settled 4.0
 set_output_delay -clock clk -max [expr {$period - $word_settled}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

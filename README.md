@@ -36,7 +36,7 @@ The detector holds the word in three cases besides normal tracking, because the 
 | `rst_n` | input | Asynchronous reset, active low; the word resets to code 32 |
 | `sign0`, `sign1` | input | Comparator decisions, registered on `clk` |
 | `enable` | input | Low clears the accumulator, the run counters and a hold |
-| `gear` | input | 0 for acquisition (threshold 2048), 1 for tracking (threshold 32768) |
+| `gear` | input | 0 for acquisition (threshold 2048), 1 for tracking (threshold 32768); the datasheet's Calibration loop section says when to raise it and when the residual holds |
 | `trim[62:0]` | output | Thermometer word |
 | `trim_n[62:0]` | output | Inverse of `trim`, for the unit switches |
 | `held` | output | The word is held after a restore |

@@ -34,7 +34,7 @@ All figures are from ngspice simulations with the kit's models, and the loop's f
 
 The ss column is at 1.62 V and the ff column at 1.98 V for every temperature. The trim core's step at mid code comes from the trimcore bench, which runs the drawn clock path alone at the locked corners of the drawn core.
 
-A higher trim code moves channel 1's sampling instant earlier. The step shrinks from the low codes to the high ones, because each unit is a smaller share of a larger tail current. Each code settles within one clock period of its step: the clock-path bench gives a small-signal time constant of 0.74 to 0.96 ns for vcs1 over the corners and the crossed corners (`make blocks`, `make crossed`).
+A higher trim code moves channel 1's sampling instant earlier. The step shrinks from the low codes to the high ones, because each unit is a smaller share of a larger tail current. Each code settles within one clock period of its step: the trim bench steps the word half a nanosecond after channel 1 samples and reads each code one period later, and those steps agree with separate static runs (design review, finding R11). The clock-path bench gives a time constant of 0.74 to 0.96 ns for vcs1 over the corners and the crossed corners (`make blocks`, `make crossed`); it is the small-signal figure, read by AC with the clock stopped, and it understates the settling with the clock running. The Detector logic section says when a new word takes effect.
 
 The untrimmed skew sigma is 2.74 ps, so at three sigma the calibration loop uses about a third of the smallest trim range (25.6 ps above mid code). The switch's thin-oxide devices see up to about 2.1 V for 20 to 40 ps at each sampling edge at tt and ff, above the 1.98 V supply; this stands open in signoff/pending.
 
@@ -56,7 +56,7 @@ The drawn trim core (layout/trimcore.tcl, drawn by `make layout`, picture by `ma
 
 ## Calibration loop
 
-The detector registers both sign bits on each rising edge of `phi1`, filters the interleaved signs with 1 - z^-2 and accumulates the product of each filtered sign with the one before, with channel 1's terms counted positive and channel 0's negative. Each time the sum passes the threshold it clears and moves the word one code, up for a negative sum. Start-up runs with `gear` low (threshold 2048) and tracking with `gear` high (threshold 32768). With channel 1 about 10 ps late or early, a full-scale 45 or 90 MHz tone brings the word within one code of its best code in 23 to 32 ms (2.3 to 3.2 million channel clocks) from code 32 and in 34 to 48 ms from code 0 or 63. A band-limited random input takes 36 to 54 ms from code 32 and 54 to 107 ms from a rail. Over the tracking records the word spends at least 98.8% of the time within one code of its best code.
+The detector registers both sign bits on each rising edge of `phi1`, filters the interleaved signs with 1 - z^-2 and accumulates the product of each filtered sign with the one before, with channel 1's terms counted positive and channel 0's negative. Each time the sum passes the threshold it clears and moves the word one code, up for a negative sum. Start-up runs with `gear` low (threshold 2048) and tracking with `gear` high (threshold 32768). With channel 1 about 10 ps late or early, a full-scale 45 or 90 MHz tone brings the word within one code of its best code in 23 to 32 ms (2.3 to 3.2 million channel clocks) from code 32 and in 34 to 48 ms from code 0 or 63. A band-limited random input takes 36 to 54 ms from code 32 and 54 to 107 ms from a rail. In the model's tracking records `gear` is raised after 10 million clocks. Acquisition can leave the word a code or two from its best code, and tracking takes far longer than acquisition to remove that, so the residual below holds only at the end of a tracking record as long as the model's; read sooner, the skew can exceed 1.0 ps. Over the tracking records the word spends at least 98.8% of the time within one code of its best code.
 
 The loop's figures come from the model: the detector's RTL inside a sample-level model of both channels, whose trim table, switch cubic term, kT/C noise (an estimate from .noise) and comparator offset sigma come from block simulations at the same corner. The model's trim step agrees with the extracted clock path within 1.9% at five codes (codes 0, 15, 31, 47 and 62).
 
@@ -68,7 +68,7 @@ The loop's figures come from the model: the detector's RTL inside a sample-level
 | Comparator offset sigma, 10 seeds (the model's own run) | 4.94 | 3.75 | 3.43 | mV | schematic |
 | kT/C noise of the differential held value (estimate from .noise) | 71.4 | 85.4 | 104.5 | uV rms | schematic |
 
-The stretch residual of 0.5 ps is missed at ss, where the random input's worst case reads 0.667 ps. The residual is the time average of the skew over the last 60 million clocks of an 80-million-clock tracking record, the worst over 45 and 90 MHz tones, a random input, 45.01 MHz and 45 MHz plus 1 kHz, each with channel 1 late by 10.3 ps or early by 9.6 ps. The image is read over the last 8192 clocks of the 90 MHz records, so it shows the word's code at that moment and not the time average.
+The stretch residual of 0.5 ps is missed at ss, where the random input's worst case reads 0.667 ps. The residual is the time average of the skew over the last 60 million clocks of an 80-million-clock tracking record (the last 20 million of 30 million for 45.01 MHz and 45 MHz plus 1 kHz), the worst over 45 and 90 MHz tones, a random input, 45.01 MHz and 45 MHz plus 1 kHz, each with channel 1 late by 10.3 ps or early by 9.6 ps. The image is read over the last 8192 clocks of the 90 MHz records, so it shows the word's code at that moment and not the time average.
 
 The loop calibrates non-coherent tones from 45 to 95 MHz from full scale down to -20 dBFS, and band-limited random inputs, with comparator offsets of up to two sigma of either sign. Outside that range it holds its word or moves it slowly, and it never reaches a rail in the model's cases:
 - Tones exactly coherent with the clock on a short raster (45 and 90 MHz) carry no skew information. The rate guard holds the word, because their accumulation rate is far above what any skew within the trim range can cause.
@@ -87,7 +87,7 @@ The loop calibrates non-coherent tones from 45 to 95 MHz from full scale down to
 | Setup and hold slack, slow corner (ss, 100 C, 1.60 V) | 0.448 and 0.201 ns | with a 5% derate |
 | Setup and hold slack, fast corner (ff, -40 C, 1.95 V) | 2.750 and 0.235 ns | with a 5% derate |
 
-The flow constrains the sign inputs to change no earlier than 0.35 ns after `phi1` rises, which is the smallest sample-to-fire time (646.5 ps, hd3 bench, ff -40 C) less an assumed largest non-overlap gap of 300 ps. The word must reach the core 4 ns after `clk`, 1 ns before channel 1 samples.
+The flow constrains the sign inputs to change no earlier than 0.35 ns after `phi1` rises, which is the smallest sample-to-fire time (646.5 ps, hd3 bench, ff -40 C) less an assumed largest non-overlap gap of 300 ps. A word that reaches the core 4 ns after `clk` takes full effect at channel 1's sample one period later; the channel 1 sample that follows its arrival by about 1 ns takes little or none of the step.
 
 ## Loop curves
 
